@@ -18,27 +18,18 @@ xtia inp inn outp outn fa fb vbn vcc 0 tia
 * loop break, joined as in the top netlist; the sources stay at 0 V and ac 0 until injected
 vfba outn fa dc 0
 vfbb outp fb dc 0
-xfi outp outn bp bn xp xn vbn vcc 0 follower_inverter
+xfi outp outn bp bn vbn vcc 0 follower_inverter
 
 * current injection at the collector side of each break
 iinja 0 outn dc 0 ac 0
 iinjb 0 outp dc 0 ac 0
 
-* sampler stand-in in track: q1 into c_h, track and hold switches on a 35-unit tail
+* the sampler itself in track, clock held at the buffer's track levels
 vckt ckt 0 {vdd-0.9}
 vckh ckh 0 {vdd-1.3}
-xq1p vcc bp hp 0 npn13G2 Nx=3
-chp hp 0 130f
-ckp bp 0 16f
-xq4p hp ckt ep 0 npn13G2 Nx=4
-xq3p xp ckh ep 0 npn13G2 Nx=4
-xmtp ep vgn 0 0 sg13_lv_nmos w=700u l=1u ng=140 ad=203p as=203p pd=1470u ps=1470u
-xq1n vcc bn hn 0 npn13G2 Nx=3
-chn hn 0 130f
-ckn bn 0 16f
-xq4n hn ckt en 0 npn13G2 Nx=4
-xq3n xn ckh en 0 npn13G2 Nx=4
-xmtn en vgn 0 0 sg13_lv_nmos w=700u l=1u ng=140 ad=203p as=203p pd=1470u ps=1470u
+xsef bp bn hp hn ckt ckh vgn vcc 0 sef
+chp hp 0 50f
+chn hn 0 50f
 
 .option reltol=1e-4 method=gear
 .nodeset v(vbn)=1.35 v(xmb.m0d)=0.42 v(vgn)=0.42 v(vgd)=0.62 v(iref)=1.45 v(xmb.pd0)={vdd-0.9} v(outp)={vdd-0.4} v(outn)={vdd-0.4} v(bp)={vdd-0.12} v(bn)={vdd-0.12}

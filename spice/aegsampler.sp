@@ -2,8 +2,8 @@
 
 xbias iref vbn vgn vgd vcc gnd mirror_bank
 xtia inp inn tp tn tn tp vbn vcc gnd tia
-xfi tp tn bp bn xp xn vbn vcc gnd follower_inverter
-xsef bp bn xp xn hp hn ckt ckh vgn vcc gnd sef
+xfi tp tn bp bn vbn vcc gnd follower_inverter
+xsef bp bn hp hn ckt ckh vgn vcc gnd sef
 xcclk bp bn hp hn trim0 trim1 trim2 trim3 vbn gnd cclk_bank
 xclk clkp clkn ckt ckh vbn vgn vcc gnd clock_buffer
 xdrv hp hn outp outn vgd vcc gnd driver
@@ -13,8 +13,6 @@ cwtp tp gnd 5f
 cwtn tn gnd 5f
 cwbp bp gnd 6f
 cwbn bn gnd 6f
-cwxp xp gnd 3f
-cwxn xn gnd 3f
 cwhp hp gnd 5f
 cwhn hn gnd 5f
 cwckt ckt gnd 12f

@@ -1,4 +1,4 @@
-.subckt sef bp bn xp xn hp hn ckt ckh vgn vcc gnd
+.subckt sef bp bn hp hn ckt ckh vgn vcc gnd
 
 * hold followers, three emitters keep cbe near 7.4 fF at 1.2 mA each
 xq1p vcc bp hp gnd npn13G2 Nx=3
@@ -11,11 +11,25 @@ xchp hdp gnd cap_cmim w=7.2u l=7.2u
 xrdn hn hdn gnd rppd w=40u l=0.5u b=0
 xchn hdn gnd cap_cmim w=7.2u l=7.2u
 
-* switch pairs, track device on h and hold device on x
+* switch pairs, track device on h and hold device on the hold cascode
 xq4p hp ckt ep gnd npn13G2 Nx=4
-xq3p xp ckh ep gnd npn13G2 Nx=4
+xq3p yp ckh ep gnd npn13G2 Nx=4
 xq4n hn ckt en gnd npn13G2 Nx=4
-xq3n xn ckh en gnd npn13G2 Nx=4
+xq3n yn ckh en gnd npn13G2 Nx=4
+
+* hold cascodes, the hold current reaches b without passing the inverter
+* base 0.3 V below vcc so the cascode keeps out of saturation with b 0.6 V down in hold
+xq5p bp vhc yp gnd npn13G2 Nx=2
+xq5n bn vhc yn gnd npn13G2 Nx=2
+
+* standing current, about 0.15 mA, keeps y from floating up while q3 is off
+xrsp yp gnd gnd rppd w=1u l=31u b=0
+xrsn yn gnd gnd rppd w=1u l=31u b=0
+
+* cascode base, vcc - 0.3 V from a 0.5 mA divider, bypassed for the clock-rate base current
+xrhu vcc vhc gnd rppd w=4u l=9.2u b=0
+xrhd vhc gnd gnd rppd w=1u l=16.9u b=0
+xchc vhc gnd cap_cmim w=26u l=26u
 
 * i_t1 = 4 mA per side, 40 units of the vgn line, 0.4 V across 100 ohm of rl
 xmtp ep vgn gnd gnd sg13_lv_nmos w=800u l=1u ng=160 ad=232p as=232p pd=1606u ps=1606u
