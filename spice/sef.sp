@@ -19,8 +19,8 @@ xq3n yn ckh en gnd npn13G2 Nx=4
 
 * hold cascodes, the hold current reaches b without passing the inverter
 * base 0.3 V below vcc so the cascode keeps out of saturation with b 0.6 V down in hold
-xq5p bp vhc yp gnd npn13G2 Nx=2
-xq5n bn vhc yn gnd npn13G2 Nx=2
+xq5p bp vhc yp gnd npn13G2 Nx=3
+xq5n bn vhc yn gnd npn13G2 Nx=3
 
 * standing current, about 0.15 mA, keeps y from floating up while q3 is off
 xrsp yp gnd gnd rppd w=1u l=31u b=0
@@ -31,8 +31,8 @@ xrhu vcc vhc gnd rppd w=4u l=9.2u b=0
 xrhd vhc gnd gnd rppd w=1u l=16.9u b=0
 xchc vhc gnd cap_cmim w=26u l=26u
 
-* i_t1 = 4 mA per side, 40 units of the vgn line, 0.4 V across 100 ohm of rl
-xmtp ep vgn gnd gnd sg13_lv_nmos w=800u l=1u ng=160 ad=232p as=232p pd=1606u ps=1606u
-xmtn en vgn gnd gnd sg13_lv_nmos w=800u l=1u ng=160 ad=232p as=232p pd=1606u ps=1606u
+* i_t1 = 5 mA per side, 50 units of the vgn line, 0.4 V across 80 ohm of rl
+xmtp ep vgn gnd gnd sg13_lv_nmos w=1000u l=1u ng=200 ad=290p as=290p pd=2006u ps=2006u
+xmtn en vgn gnd gnd sg13_lv_nmos w=1000u l=1u ng=200 ad=290p as=290p pd=2006u ps=2006u
 
 .ends sef
