@@ -5,6 +5,7 @@ from aegsampler.measure import (
     clock_crossings,
     feedthrough,
     fit_sine,
+    hold_feedthrough,
     hold_windows,
     least_feedthrough,
     output_delay,

@@ -24,6 +24,12 @@ ONSET_LOW = 0.1
 ONSET_HIGH = 0.3
 LONGEST_DELAY = 0.4
 
+HOLD_READS = tuple(0.30 + 0.03 * index for index in range(23))
+FEWEST_READS = 6
+FEWEST_HOLDS = 4
+TIME_CONSTANTS = tuple(np.geomspace(0.2e-12, 10e-12, 100))
+LEAST_COUPLING_SHARE = 0.03
+
 
 class MeasurementError(Exception):
     pass
@@ -389,6 +395,102 @@ def feedthrough(out_first, out_last, in_first, in_last):
     return 20 * math.log10(abs(slope)), 1 if slope > 0 else -1
 
 
+def _settling_projection(elapsed, time_constant):
+    decay = np.exp(-elapsed / time_constant)
+    basis = np.column_stack([np.ones_like(elapsed), decay, elapsed / time_constant * decay])
+    vectors, values, _ = np.linalg.svd(basis, full_matrices=False)
+    vectors = vectors[:, values > values[0] * 1e-9]
+    return np.eye(elapsed.size) - vectors @ vectors.T
+
+
+def hold_feedthrough(instants, out_reads, in_reads, delayed_reads, time_constants=TIME_CONSTANTS):
+    """Hold feedthrough with the output's settling taken out by its shape in time.
+
+    Row k of each array holds the reads of hold k at the given instants (seconds
+    from the window start). in_reads is the input at the pins and delayed_reads the
+    same input delayed by a quarter of its period. Returns a dict of level_db, sign,
+    phase_deg (the coupling's lag behind the input) and time_constant_ps.
+
+    An output change in hold that follows the held value (droop or a tail slower
+    than the hold) reads as feedthrough in quadrature. A single tone cannot tell
+    the two apart.
+    """
+    instants = np.asarray(instants, dtype=float)
+    arrays = [np.asarray(values, dtype=float) for values in (out_reads, in_reads, delayed_reads)]
+    if instants.ndim != 1 or instants.size < FEWEST_READS:
+        raise MeasurementError(
+            f"feedthrough needs at least {FEWEST_READS} reads a hold, got {instants.size}")
+    if not np.all(np.diff(instants) > 0):
+        raise MeasurementError("feedthrough read instants do not increase")
+    for values in arrays:
+        if values.ndim != 2 or values.shape[1] != instants.size:
+            raise MeasurementError(
+                f"feedthrough reads of shape {values.shape} for {instants.size} instants a hold")
+    if len({values.shape for values in arrays}) != 1:
+        raise MeasurementError("feedthrough reads differ in shape")
+    holds = arrays[0].shape[0]
+    if holds < FEWEST_HOLDS:
+        raise MeasurementError(f"feedthrough needs at least {FEWEST_HOLDS} holds, got {holds}")
+    if not all(np.all(np.isfinite(values)) for values in arrays) or not np.all(np.isfinite(instants)):
+        raise MeasurementError("feedthrough reads hold NaN or inf")
+    time_constants = [float(value) for value in time_constants]
+    if not time_constants or not all(value > 0 for value in time_constants):
+        raise MeasurementError("no settling time constants to scan")
+
+    # held value per hold and the waveform common to all holds
+    def centred(values, projection=None):
+        if projection is None:
+            values = values - values.mean(axis=1, keepdims=True)
+        else:
+            values = values @ projection
+        return values - values.mean(axis=0)
+
+    output, inphase, quadrature = arrays
+    coupling = np.column_stack([centred(inphase).ravel(), centred(quadrature).ravel()])
+    coupling_floor = np.linalg.svd(coupling, compute_uv=False)[-1]
+    if not coupling_floor > 0:
+        raise MeasurementError(
+            "the input change within the holds does not determine an in-phase and a "
+            "quadrature coupling (input constant or reads coincide)")
+
+    # settling time constant scan
+    elapsed = instants - instants[0]
+    best = None
+    for time_constant in time_constants:
+        projection = _settling_projection(elapsed, time_constant)
+        design = np.column_stack([centred(inphase, projection).ravel(),
+                                  centred(quadrature, projection).ravel()])
+        target = centred(output, projection).ravel()
+        coefficients, _, rank, _ = np.linalg.lstsq(design, target, rcond=None)
+        residual = target - design @ coefficients
+        score = float(residual @ residual)
+        if rank == 2 and (best is None or score < best[0]):
+            best = (score, time_constant, coefficients, design)
+    if best is None:
+        raise MeasurementError("the feedthrough fit is singular at every settling time constant")
+    _, time_constant, (inphase_part, quadrature_part), design = best
+    if time_constant == max(time_constants):
+        raise MeasurementError(
+            f"the output settles with a time constant of {time_constant * 1e12:.3g} ps or more, "
+            "too slow to tell from coupling within the hold")
+    share = np.linalg.svd(design, compute_uv=False)[-1] / coupling_floor
+    if share < LEAST_COUPLING_SHARE:
+        raise MeasurementError(
+            f"only {share:.3g} of the coupling's shape is left beside a settling time constant "
+            f"of {time_constant * 1e12:.3g} ps, so settling cannot be told from coupling")
+
+    size = math.hypot(inphase_part, quadrature_part)
+    if size == 0:
+        raise MeasurementError("the output does not follow the input in hold at all")
+    sign = 1 if inphase_part > 0 else -1
+    return {
+        "level_db": 20 * math.log10(size),
+        "sign": sign,
+        "phase_deg": math.degrees(math.atan2(sign * quadrature_part, sign * inphase_part)),
+        "time_constant_ps": time_constant * 1e12,
+    }
+
+
 def fit_sine(times, values, frequency):
     """Least-squares sine of a known frequency.
 
@@ -488,6 +590,13 @@ def analyse(t, clock, out, inp, period, frequency, holds=HOLDS, thd=None, source
     THD is measured when the holds span a whole number of input cycles, and
     thd=True makes that a requirement; thd=False leaves THD out. Errors are
     prefixed with source (the waveform file) when it is given.
+
+    Feedthrough is fitted to 23 reads a hold from 30 % to 96 % of the window.
+    Each hold has its own held value and settling tail (a + b t) exp(-t / T), all
+    holds share one waveform, and the coupling is the input's change at the pins
+    plus that of the input delayed by a quarter period; T is scanned for the least
+    residual. Feedthrough is the size of the two coupling terms, so a delayed
+    coupling reads at full size, and its sign is that of the in-phase term.
     """
     try:
         return _analyse(t, clock, out, inp, period, frequency, holds, thd)
@@ -509,14 +618,28 @@ def _analyse(t, clock, out, inp, period, frequency, holds, thd):
     pins = windows - delay
     out_first = read_at(t, out, windows, READ_FIRST)
     out_last = read_at(t, out, windows, READ_LAST)
-    in_first = read_at(t, inp, pins, READ_FIRST)
-    in_last = read_at(t, inp, pins, READ_LAST)
-    slope_db, sign = feedthrough(out_first, out_last, in_first, in_last)
+
+    # reads for the feedthrough fit
+    if not frequency > 0:
+        raise MeasurementError(f"input frequency {frequency} is not positive")
+    spacing = (HOLD_READS[1] - HOLD_READS[0]) * 0.5 * period
+    span = (t >= windows[0, 0]) & (t <= windows[-1, 1])
+    coarsest = float(np.max(np.diff(t[span]))) if np.count_nonzero(span) > 1 else math.inf
+    if coarsest > spacing:
+        raise MeasurementError(
+            f"the record's time step reaches {coarsest * 1e12:.3g} ps in the holds, coarser "
+            f"than the {spacing * 1e12:.3g} ps between feedthrough reads")
+    quarter = 0.25 / frequency
+    out_reads = np.column_stack([read_at(t, out, windows, share) for share in HOLD_READS])
+    in_reads = np.column_stack([read_at(t, inp, pins, share) for share in HOLD_READS])
+    delayed_reads = np.column_stack([read_at(t, inp, pins - quarter, share) for share in HOLD_READS])
+    coupling = hold_feedthrough(np.asarray(HOLD_READS) * 0.5 * period, out_reads, in_reads,
+                                delayed_reads)
 
     result = {
         "delay_ps": float(delay * 1e12),
-        "feedthrough_db": slope_db,
-        "feedthrough_sign": sign,
+        "feedthrough_db": coupling["level_db"],
+        "feedthrough_sign": coupling["sign"],
         "sample_error_lsb": sample_error_lsb(pins[:, 0], [out_first, out_last], frequency),
         "holds": int(holds),
     }

@@ -39,14 +39,14 @@ def two_poles(times, wave, tau, poles=2):
     return wave
 
 
-def sampler(periods=72, step=0.05e-12, pole=3e-12, leak=0.0, planted=None,
+def sampler(periods=72, step=0.05e-12, pole=3e-12, leak=0.0, lag=0.0, planted=None,
             period=PERIOD, frequency=FREQUENCY):
     """Ideal track and hold of a differential sine, then two output poles.
 
     The clock (clkp - clkn) is a sine whose falling zero crossings start the
     holds. In hold the output is the value at the crossing plus leak times the
-    input change since then. planted = (hold index, volts) offsets one held
-    value.
+    input change since then, both taken lag seconds late. planted = (hold
+    index, volts) offsets one held value.
     """
     times = np.arange(0.0, periods * period, step)
     clock = 0.4 * np.sin(2 * np.pi * (times - CLOCK_SKEW) / period)
@@ -57,7 +57,8 @@ def sampler(periods=72, step=0.05e-12, pole=3e-12, leak=0.0, planted=None,
     for index, start in enumerate(crossings):
         hold = (times >= start) & (times < start + period / 2)
         sampled = np.interp(start, times, inp)
-        held[hold] = sampled + leak * (inp[hold] - sampled)
+        late = np.interp(times[hold] - lag, times, inp) - np.interp(start - lag, times, inp)
+        held[hold] = sampled + leak * late
         if planted is not None and planted[0] == index:
             held[hold] += planted[1]
     out = two_poles(times, held, pole)

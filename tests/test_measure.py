@@ -13,9 +13,9 @@ from synthetic import (  # noqa: E402
     FREQUENCY, LSB, PERIOD, falling_crossings, sampler, tone)
 
 from aegsampler.measure import (  # noqa: E402
-    MeasurementError, analyse, check_hold, clock_crossings, feedthrough, hold_windows,
-    least_feedthrough, output_delay, power_mw, read_at, read_raw, read_wrdata,
-    sample_error_lsb, thd_dbc, worst_of)
+    HOLD_READS, TIME_CONSTANTS, MeasurementError, analyse, check_hold, clock_crossings,
+    feedthrough, hold_feedthrough, hold_windows, least_feedthrough, output_delay, power_mw,
+    read_at, read_raw, read_wrdata, sample_error_lsb, thd_dbc, worst_of)
 
 CASES = Path(__file__).resolve().parent / "cases"
 LEAK = 0.0316
@@ -80,11 +80,7 @@ def test_delay_of_two_poles():
     assert -0.5 < delay * 1e12 < 0.5
 
 
-SETTLING_MISS = pytest.mark.xfail(
-    strict=True,
-    reason="listed miss: two 3 ps poles leave a settling residual of about -38.6 dB between the "
-    "60 % and 96 % reads, which no window placement within the 25 ps hold removes")
-POLES = [pytest.param(3e-12, id="pole3ps", marks=SETTLING_MISS), pytest.param(0.5e-12, id="pole0.5ps")]
+POLES = [pytest.param(3e-12, id="pole3ps"), pytest.param(0.5e-12, id="pole0.5ps")]
 
 
 @pytest.mark.parametrize("pole", POLES)
@@ -102,6 +98,123 @@ def test_planted_feedthrough(pole, sign):
     result = run(cached_sampler(pole=pole, leak=sign * LEAK))
     assert result["feedthrough_db"] == pytest.approx(LEAK_DB, abs=0.5)
     assert result["feedthrough_sign"] == sign
+
+
+# Feedthrough is the size of the output change per input change in hold. A delayed
+# coupling has a part in quadrature with the input, and the delay must not lower the
+# figure by the cosine of its phase.
+@pytest.mark.parametrize("lag", [10e-12, 15e-12, 20e-12], ids=["10ps", "15ps", "20ps"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_delayed_feedthrough(lag, sign):
+    result = run(cached_sampler(leak=sign * LEAK, lag=lag))
+    assert result["feedthrough_db"] == pytest.approx(LEAK_DB, abs=0.5)
+    assert result["feedthrough_sign"] == sign
+
+
+def test_doubled_feedthrough():
+    single = run(cached_sampler(leak=LEAK))["feedthrough_db"]
+    double = run(cached_sampler(leak=2 * LEAK))["feedthrough_db"]
+    assert double == pytest.approx(LEAK_DB + 20 * math.log10(2), abs=0.5)
+    assert double - single == pytest.approx(20 * math.log10(2), abs=0.2)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_feedthrough_on_trim_holds(sign):
+    result = run(cached_sampler(leak=sign * LEAK, lag=15e-12), holds=16)
+    assert result["feedthrough_db"] == pytest.approx(LEAK_DB, abs=0.5)
+    assert result["feedthrough_sign"] == sign
+
+
+def test_coarse_record_refused():
+    record = cached_sampler(leak=LEAK)
+    keep = slice(None, None, 40)
+    coarse = {name: record[name][keep] for name in ("t", "clock", "out", "inp")}
+    with pytest.raises(MeasurementError, match="coarser than"):
+        run(coarse)
+
+
+def test_garbled_record_refused():
+    record = cached_sampler(leak=LEAK)
+    out = record["out"].copy()
+    out[-3000] = np.nan
+    with pytest.raises(MeasurementError, match="not finite"):
+        run(dict(record, out=out))
+    with pytest.raises(MeasurementError, match="points"):
+        run(dict(record, inp=record["inp"][:-10]))
+
+
+# feedthrough fit on reads with a known answer
+
+def hold_reads(level=LEAK, lag=15e-12, time_constant=TIME_CONSTANTS[40], holds=24,
+               reads=HOLD_READS):
+    """Reads of held value, coupling, settling tail and a waveform common to all holds."""
+    instants = np.asarray(reads) * PERIOD / 2
+    starts = falling_crossings(holds)
+    times = starts[:, None] + instants
+    coupled = tone(times - lag) - tone(starts - lag)[:, None]
+    elapsed = instants - instants[0]
+    decay = np.exp(-elapsed / time_constant)
+    first = 0.02 * np.cos(2 * np.pi * FREQUENCY * starts + 0.3)[:, None]
+    second = 0.01 * np.sin(2 * np.pi * FREQUENCY * starts + 1.1)[:, None]
+    settling = (first + second * elapsed / time_constant) * decay
+    common = 0.002 * np.sin(2 * np.pi * times[0] / PERIOD)
+    out = tone(starts)[:, None] + level * coupled + settling + common
+    return instants, out, tone(times), tone(times - 0.25 / FREQUENCY)
+
+
+def test_hold_feedthrough_known_answer():
+    fit = hold_feedthrough(*hold_reads())
+    assert fit["level_db"] == pytest.approx(LEAK_DB, abs=1e-6)
+    assert fit["sign"] == 1
+    assert fit["phase_deg"] == pytest.approx(360 * FREQUENCY * 15e-12, abs=1e-4)
+    assert fit["time_constant_ps"] == pytest.approx(TIME_CONSTANTS[40] * 1e12, rel=1e-9)
+
+
+def test_hold_feedthrough_doubled_and_swapped():
+    single = hold_feedthrough(*hold_reads())
+    double = hold_feedthrough(*hold_reads(level=2 * LEAK))
+    swapped = hold_feedthrough(*hold_reads(level=-LEAK))
+    assert double["level_db"] - single["level_db"] == pytest.approx(20 * math.log10(2), abs=1e-6)
+    assert swapped["level_db"] == pytest.approx(single["level_db"], abs=1e-6)
+    assert (single["sign"], swapped["sign"]) == (1, -1)
+
+
+@pytest.mark.parametrize("index", [30, 60])
+@pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
+def test_settling_time_constant_pick(index, order):
+    fit = hold_feedthrough(*hold_reads(time_constant=TIME_CONSTANTS[index]),
+                           time_constants=TIME_CONSTANTS[::order])
+    assert fit["time_constant_ps"] == pytest.approx(TIME_CONSTANTS[index] * 1e12, rel=1e-9)
+    assert fit["level_db"] == pytest.approx(LEAK_DB, abs=1e-6)
+
+
+def test_hold_feedthrough_refuses():
+    instants, out, inp, late = hold_reads()
+    with pytest.raises(MeasurementError, match="at least 6 reads"):
+        hold_feedthrough(instants[:5], out[:, :5], inp[:, :5], late[:, :5])
+    with pytest.raises(MeasurementError, match="at least 4 holds"):
+        hold_feedthrough(instants, out[:3], inp[:3], late[:3])
+    with pytest.raises(MeasurementError, match="differ in shape"):
+        hold_feedthrough(instants, out, inp[:-1], late)
+    garbled = out.copy()
+    garbled[5, 7] = np.inf
+    with pytest.raises(MeasurementError, match="NaN or inf"):
+        hold_feedthrough(instants, garbled, inp, late)
+    with pytest.raises(MeasurementError, match="do not increase"):
+        hold_feedthrough(instants[::-1], out, inp, late)
+    with pytest.raises(MeasurementError, match="input constant"):
+        hold_feedthrough(instants, out, np.ones_like(inp), np.ones_like(late))
+
+
+def test_slow_settling_refused():
+    with pytest.raises(MeasurementError, match="too slow"):
+        hold_feedthrough(*hold_reads(time_constant=40e-12))
+
+
+def test_short_read_span_refused():
+    reads = np.linspace(0.90, 0.96, 7)
+    with pytest.raises(MeasurementError, match="cannot be told from coupling"):
+        hold_feedthrough(*hold_reads(reads=reads))
 
 
 def test_feedthrough_regression():
