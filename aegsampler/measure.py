@@ -431,7 +431,7 @@ def hold_feedthrough(instants, out_reads, in_reads, delayed_reads, time_constant
     holds = arrays[0].shape[0]
     if holds < FEWEST_HOLDS:
         raise MeasurementError(f"feedthrough needs at least {FEWEST_HOLDS} holds, got {holds}")
-    if not all(np.all(np.isfinite(values)) for values in arrays) or not np.all(np.isfinite(instants)):
+    if not all(np.all(np.isfinite(values)) for values in [instants, *arrays]):
         raise MeasurementError("feedthrough reads hold NaN or inf")
     time_constants = [float(value) for value in time_constants]
     if not time_constants or not all(value > 0 for value in time_constants):
@@ -632,9 +632,10 @@ def _analyse(t, clock, out, inp, period, frequency, holds, thd):
     quarter = 0.25 / frequency
     out_reads = np.column_stack([read_at(t, out, windows, share) for share in HOLD_READS])
     in_reads = np.column_stack([read_at(t, inp, pins, share) for share in HOLD_READS])
-    delayed_reads = np.column_stack([read_at(t, inp, pins - quarter, share) for share in HOLD_READS])
-    coupling = hold_feedthrough(np.asarray(HOLD_READS) * 0.5 * period, out_reads, in_reads,
-                                delayed_reads)
+    delayed_reads = np.column_stack(
+        [read_at(t, inp, pins - quarter, share) for share in HOLD_READS])
+    instants = np.asarray(HOLD_READS) * 0.5 * period
+    coupling = hold_feedthrough(instants, out_reads, in_reads, delayed_reads)
 
     result = {
         "delay_ps": float(delay * 1e12),
