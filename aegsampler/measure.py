@@ -24,10 +24,11 @@ ONSET_LOW = 0.1
 ONSET_HIGH = 0.3
 LONGEST_DELAY = 0.4
 
-HOLD_READS = tuple(0.30 + 0.03 * index for index in range(23))
+HOLD_READS = tuple(0.30 + 0.025 * index for index in range(15))
 FEWEST_READS = 6
 FEWEST_HOLDS = 4
-TIME_CONSTANTS = tuple(np.geomspace(0.2e-12, 10e-12, 100))
+TIME_CONSTANTS = tuple(np.geomspace(0.2e-12, 4e-12, 60))
+COUPLING_DELAYS = tuple(index * 1e-12 for index in range(7))
 LEAST_COUPLING_SHARE = 0.03
 
 
@@ -403,35 +404,41 @@ def _settling_projection(elapsed, time_constant):
     return np.eye(elapsed.size) - vectors @ vectors.T
 
 
-def hold_feedthrough(instants, out_reads, in_reads, delayed_reads, time_constants=TIME_CONSTANTS):
+def hold_feedthrough(instants, out_reads, in_reads, time_constants=TIME_CONSTANTS):
     """Hold feedthrough with the output's settling taken out by its shape in time.
 
     Row k of each array holds the reads of hold k at the given instants (seconds
-    from the window start). in_reads is the input at the pins and delayed_reads the
-    same input delayed by a quarter of its period. Returns a dict of level_db, sign,
-    phase_deg (the coupling's lag behind the input) and time_constant_ps.
+    from the window start). in_reads is the input at the pins, or a mapping from a
+    coupling delay in seconds to the input read that much earlier. Returns a dict
+    of level_db, sign, time_constant_ps and delay_ps.
 
-    An output change in hold that follows the held value (droop or a tail slower
-    than the hold) reads as feedthrough in quadrature. A single tone cannot tell
-    the two apart.
+    Only the coupling in phase with the (delayed) input change is fitted, because a
+    term in quadrature cannot be told from a settling tail or droop that follows
+    the held value. A coupling delayed by more than the longest delay offered reads
+    low by the cosine of the excess phase.
     """
     instants = np.asarray(instants, dtype=float)
-    arrays = [np.asarray(values, dtype=float) for values in (out_reads, in_reads, delayed_reads)]
+    if not isinstance(in_reads, dict):
+        in_reads = {0.0: in_reads}
+    if not in_reads:
+        raise MeasurementError("no input reads for the feedthrough fit")
+    output = np.asarray(out_reads, dtype=float)
+    inputs = {float(delay): np.asarray(values, dtype=float) for delay, values in in_reads.items()}
     if instants.ndim != 1 or instants.size < FEWEST_READS:
         raise MeasurementError(
             f"feedthrough needs at least {FEWEST_READS} reads a hold, got {instants.size}")
     if not np.all(np.diff(instants) > 0):
         raise MeasurementError("feedthrough read instants do not increase")
-    for values in arrays:
+    for values in [output, *inputs.values()]:
         if values.ndim != 2 or values.shape[1] != instants.size:
             raise MeasurementError(
                 f"feedthrough reads of shape {values.shape} for {instants.size} instants a hold")
-    if len({values.shape for values in arrays}) != 1:
-        raise MeasurementError("feedthrough reads differ in shape")
-    holds = arrays[0].shape[0]
+        if values.shape != output.shape:
+            raise MeasurementError("feedthrough reads differ in shape")
+    holds = output.shape[0]
     if holds < FEWEST_HOLDS:
         raise MeasurementError(f"feedthrough needs at least {FEWEST_HOLDS} holds, got {holds}")
-    if not all(np.all(np.isfinite(values)) for values in [instants, *arrays]):
+    if not all(np.all(np.isfinite(values)) for values in [instants, output, *inputs.values()]):
         raise MeasurementError("feedthrough reads hold NaN or inf")
     time_constants = [float(value) for value in time_constants]
     if not time_constants or not all(value > 0 for value in time_constants):
@@ -443,51 +450,43 @@ def hold_feedthrough(instants, out_reads, in_reads, delayed_reads, time_constant
             values = values - values.mean(axis=1, keepdims=True)
         else:
             values = values @ projection
-        return values - values.mean(axis=0)
+        return (values - values.mean(axis=0)).ravel()
 
-    output, inphase, quadrature = arrays
-    coupling = np.column_stack([centred(inphase).ravel(), centred(quadrature).ravel()])
-    coupling_floor = np.linalg.svd(coupling, compute_uv=False)[-1]
-    if not coupling_floor > 0:
+    sizes = {delay: float(np.linalg.norm(centred(values))) for delay, values in inputs.items()}
+    if not all(size > 0 for size in sizes.values()):
         raise MeasurementError(
-            "the input change within the holds does not determine an in-phase and a "
-            "quadrature coupling (input constant or reads coincide)")
+            "the input does not change within the holds (input constant or reads coincide)")
 
-    # settling time constant scan
+    # settling time constant and coupling delay scan
     elapsed = instants - instants[0]
     best = None
     for time_constant in time_constants:
         projection = _settling_projection(elapsed, time_constant)
-        design = np.column_stack([centred(inphase, projection).ravel(),
-                                  centred(quadrature, projection).ravel()])
-        target = centred(output, projection).ravel()
-        coefficients, _, rank, _ = np.linalg.lstsq(design, target, rcond=None)
-        residual = target - design @ coefficients
-        score = float(residual @ residual)
-        if rank == 2 and (best is None or score < best[0]):
-            best = (score, time_constant, coefficients, design)
+        target = centred(output, projection)
+        for delay, values in inputs.items():
+            design = centred(values, projection)
+            weight = float(design @ design)
+            if not weight > 0:
+                continue
+            slope = float(design @ target) / weight
+            residual = target - slope * design
+            score = float(residual @ residual)
+            if best is None or score < best[0]:
+                best = (score, time_constant, delay, slope, math.sqrt(weight) / sizes[delay])
     if best is None:
         raise MeasurementError("the feedthrough fit is singular at every settling time constant")
-    _, time_constant, (inphase_part, quadrature_part), design = best
-    if time_constant == max(time_constants):
-        raise MeasurementError(
-            f"the output settles with a time constant of {time_constant * 1e12:.3g} ps or more, "
-            "too slow to tell from coupling within the hold")
-    share = np.linalg.svd(design, compute_uv=False)[-1] / coupling_floor
+    _, time_constant, delay, slope, share = best
     if share < LEAST_COUPLING_SHARE:
         raise MeasurementError(
             f"only {share:.3g} of the coupling's shape is left beside a settling time constant "
             f"of {time_constant * 1e12:.3g} ps, so settling cannot be told from coupling")
-
-    size = math.hypot(inphase_part, quadrature_part)
-    if size == 0:
+    if slope == 0:
         raise MeasurementError("the output does not follow the input in hold at all")
-    sign = 1 if inphase_part > 0 else -1
     return {
-        "level_db": 20 * math.log10(size),
-        "sign": sign,
-        "phase_deg": math.degrees(math.atan2(sign * quadrature_part, sign * inphase_part)),
+        "level_db": 20 * math.log10(abs(slope)),
+        "sign": 1 if slope > 0 else -1,
         "time_constant_ps": time_constant * 1e12,
+        "delay_ps": delay * 1e12,
     }
 
 
@@ -591,12 +590,13 @@ def analyse(t, clock, out, inp, period, frequency, holds=HOLDS, thd=None, source
     thd=True makes that a requirement; thd=False leaves THD out. Errors are
     prefixed with source (the waveform file) when it is given.
 
-    Feedthrough is fitted to 23 reads a hold from 30 % to 96 % of the window.
+    Feedthrough is fitted to 15 reads a hold from 30 % to 65 % of the window.
     Each hold has its own held value and settling tail (a + b t) exp(-t / T), all
-    holds share one waveform, and the coupling is the input's change at the pins
-    plus that of the input delayed by a quarter period; T is scanned for the least
-    residual. Feedthrough is the size of the two coupling terms, so a delayed
-    coupling reads at full size, and its sign is that of the in-phase term.
+    holds share one waveform, and the coupling is the input's change at the pins,
+    up to 6 ps late; T (up to 4 ps) and the delay are scanned for the least
+    residual. The span ends at 65 % because the next acquisition already shows at
+    the circuit's output beyond it. A settling tail slower than 4 ps is read in
+    part as coupling.
     """
     try:
         return _analyse(t, clock, out, inp, period, frequency, holds, thd)
@@ -629,13 +629,12 @@ def _analyse(t, clock, out, inp, period, frequency, holds, thd):
         raise MeasurementError(
             f"the record's time step reaches {coarsest * 1e12:.3g} ps in the holds, coarser "
             f"than the {spacing * 1e12:.3g} ps between feedthrough reads")
-    quarter = 0.25 / frequency
     out_reads = np.column_stack([read_at(t, out, windows, share) for share in HOLD_READS])
-    in_reads = np.column_stack([read_at(t, inp, pins, share) for share in HOLD_READS])
-    delayed_reads = np.column_stack(
-        [read_at(t, inp, pins - quarter, share) for share in HOLD_READS])
+    in_reads = {delay: np.column_stack([read_at(t, inp, pins - delay, share)
+                                        for share in HOLD_READS])
+                for delay in COUPLING_DELAYS}
     instants = np.asarray(HOLD_READS) * 0.5 * period
-    coupling = hold_feedthrough(instants, out_reads, in_reads, delayed_reads)
+    coupling = hold_feedthrough(instants, out_reads, in_reads)
 
     result = {
         "delay_ps": float(delay * 1e12),
