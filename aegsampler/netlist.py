@@ -1,5 +1,7 @@
 """Flat device lists from the SPICE decks that the benches run."""
 
+import re
+from collections import namedtuple
 from pathlib import Path
 
 from .measure import MeasurementError
@@ -11,8 +13,10 @@ TERMINALS = {
     "sg13_hv_pmos": ("d", "g", "s", "b"),
 }
 
+Device = namedtuple("Device", "kind path pins params")
 
-def _logical_lines(text):
+
+def logical_lines(text):
     lines = []
     for raw in text.splitlines():
         line = raw.split(";")[0].rstrip()
@@ -25,7 +29,7 @@ def _logical_lines(text):
             lines[-1] += " " + stripped[1:]
         else:
             lines.append(stripped)
-    return lines
+    return [re.sub(r"\s*=\s*", "=", line) for line in lines]
 
 
 def parse(text):
@@ -34,7 +38,7 @@ def parse(text):
     top = []
     current = None
     in_control = False
-    for line in _logical_lines(text):
+    for line in logical_lines(text):
         words = line.lower().split()
         keyword = words[0]
         if keyword == ".control":
@@ -48,7 +52,7 @@ def parse(text):
         if keyword == ".subckt":
             if current is not None:
                 raise MeasurementError(f"nested .subckt {words[1]}")
-            ports = [word for word in words[2:] if "=" not in word]
+            ports = [word for word in words[2:] if "=" not in word and word != "params:"]
             current = (words[1], ports, [])
             continue
         if keyword == ".ends":
@@ -58,10 +62,11 @@ def parse(text):
             current = None
             continue
         if keyword.startswith("x"):
-            nodes = [word for word in words[1:] if "=" not in word]
+            nodes = [word for word in words[1:] if "=" not in word and word != "params:"]
             if len(nodes) < 2:
                 raise MeasurementError(f"instance line cannot be read: {line}")
-            instance = (keyword, nodes[:-1], nodes[-1])
+            params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            instance = (keyword, nodes[:-1], nodes[-1], params)
             (current[2] if current is not None else top).append(instance)
     if current is not None:
         raise MeasurementError(f".subckt {current[0]} has no .ends")
@@ -71,20 +76,21 @@ def parse(text):
 def devices(text, kinds=TERMINALS):
     """Every instance of a kit device in the hierarchy, with its flat node names.
 
-    Each entry is (kind, instance path, {terminal: node}); node names follow
-    ngspice (x1.x2.net for inner nets, the top net for ports)."""
+    Each entry is a Device (kind, instance path, {terminal: node}, {parameter:
+    value}); node names follow ngspice (x1.x2.net for inner nets, the top net
+    for ports), and parameters are the instance line's own, in lower case."""
     subcircuits, top = parse(text)
     found = []
 
     def walk(instances, prefix, mapping):
-        for name, nodes, cell in instances:
+        for name, nodes, cell, params in instances:
             flat = [mapping.get(node, node if not prefix or node == "0" else f"{prefix}.{node}")
                     for node in nodes]
             path = f"{prefix}.{name}" if prefix else name
             if cell in kinds:
                 if len(flat) != len(kinds[cell]):
                     raise MeasurementError(f"{path} has {len(flat)} nodes, {cell} takes {len(kinds[cell])}")
-                found.append((cell, path, dict(zip(kinds[cell], flat))))
+                found.append(Device(cell, path, dict(zip(kinds[cell], flat)), params))
             elif cell in subcircuits:
                 ports, inner = subcircuits[cell]
                 if len(ports) != len(flat):
