@@ -7,8 +7,8 @@ from pathlib import Path
 from . import measure
 from .measure import CLOCK_PERIOD, INPUT_FREQUENCY, MeasurementError
 from .netlist import read_devices
-from .stress import needed_nodes, stress_figures
-
+from .stress import (current_name, needed_nodes, npn_devices, read_card, running_figures,
+                     stress_figures)
 
 
 def run_folder():
@@ -36,13 +36,21 @@ def sim(folder):
 
 def stress(folder):
     devices = read_devices(folder / "cells.spice", folder / "run.sp")
-    names = [f"v({node})" for node in needed_nodes(devices)]
-    runs = [stress_figures(measure.read_raw(folder / raw, names), devices)
-            for raw in ("powerup.raw", "running.raw")]
+    card = read_card(folder / "run.sp")
+    nodes = [f"v({node})" for node in needed_nodes(devices)]
+    currents = [current_name(device, card) for device in npn_devices(devices)]
+    powerup = measure.read_raw(folder / "powerup.raw", nodes)
+    running = measure.read_raw(folder / "running.raw", nodes + currents)
+
+    runs = [stress_figures(waves, devices) for waves in (powerup, running)]
     worst = {figure: max((run[figure] for run in runs), key=lambda pair: pair[0]) for figure in runs[0]}
     for figure, (value, device) in worst.items():
         print(f"{figure} = {value:.4f}")
         print(f"worst device for {figure.removesuffix('_v')}: {device}")
+
+    for figure, (value, device, detail) in running_figures(running, devices, card).items():
+        print(f"{figure} = {value:.4f}")
+        print(f"worst device for {figure.rsplit('_', 1)[0]}: {device} ({detail})")
 
 
 def main(argv):

@@ -14,12 +14,21 @@ aegsampler device stress, power-up from 0 V then clock and input
 
 .control
 set num_threads=1
+
+* save lists from the simulated netlist, whose instance names differ once extracted
+shell PYTHONPATH=$ROOT python3 -m aegsampler.stress stress_saves.cmd
+source stress_saves.cmd
+save $stress_nodes
+
 * gear stalls in the cold, barely biased hbts of the ramp, trapezoidal does not
 option method=trap
 tran 1n 1.3u 0 10n uic
 write powerup.raw
+
+* reset drops the save list, so it is given again
 alterparam powerup=0
 reset
+save $stress_nodes $stress_currents
 option method=gear
 tran 0.25p 1.51n 0 0.5p
 write running.raw
