@@ -199,7 +199,9 @@ def test_nothing_conducting_fails():
 def test_period_mean_current_per_emitter(order, b_level, expected, peak):
     time = _grid()
     scales = [4.0, 1.0, 1.0, 1.0, 1.0, 1.5, 1.0, 1.0, 1.0, 1.0]
-    assert 2 * _pulse(time, scales).mean() > 3 * 2.5e-3
+
+    # the grid is dense in the pulse, so a plain mean of the points reads high
+    assert _pulse(time, scales).mean() > 1.5 * 2.5e-3
     current = {"xa": 2 * _pulse(time, scales), "xb": 4 * b_level + 0 * time}
     vce = {"xa": 1.0 + 0 * time, "xb": 1.0 + 0 * time}
     value, device, detail = running_figures(_running(time, order, vce, current), order, CARD)["ic_emitter_max_ma"]
