@@ -36,5 +36,14 @@ corners: $(VENV)/.installed
 		done; \
 	done
 
+.PHONY: layout
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	mkdir -p build/layout
+	PYTHON_EXE=$(PYTHON_EXE) magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; exit 1)
+	@grep -h 'EXTBlock' build/layout/magic.log
+
 clean:
 	rm -rf build

@@ -1,0 +1,59 @@
+"""Writes doc/plots/layout.png from the GDS of make layout: $PYTHON_EXE -m aegsampler.layout_plot [OUT.png]."""
+
+import os
+import sys
+from pathlib import Path
+
+CELLS = ["follower_inverter", "sef", "cclk_bank"]
+GDS = Path("build/layout")
+GAP_UM = 10.0
+WIDTH_PX = 1400
+
+
+def layer_properties():
+    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+
+
+def draw(image_path):
+    import klayout.db as db
+    import klayout.lay as lay
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("core")
+    x = 0.0
+    for name in CELLS:
+        path = GDS / f"{name}.gds"
+        if not path.exists():
+            raise SystemExit(f"{path} is missing; run make layout first")
+        block = db.Layout()
+        block.read(str(path))
+        source = block.cell(name)
+        if source is None:
+            raise SystemExit(f"{path} has no cell {name}")
+        target = layout.create_cell(name)
+        target.copy_tree(source)
+        box = target.dbbox()
+        top.insert(db.DCellInstArray(target.cell_index(), db.DTrans(x - box.left, -box.bottom)))
+        x += box.width() + GAP_UM
+
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "true")
+    index = view.create_layout(True)
+    view.cellview(index).layout().assign(layout)
+    view.cellview(index).cell = view.cellview(index).layout().cell("core")
+    view.load_layer_props(str(layer_properties()))
+    view.max_hier()
+    view.zoom_fit()
+    box = top.dbbox()
+    height = max(200, int(WIDTH_PX * box.height() / box.width()))
+    image_path.parent.mkdir(parents=True, exist_ok=True)
+    view.save_image(str(image_path), WIDTH_PX, height)
+    print(f"wrote {image_path} ({image_path.stat().st_size // 1024} kB)")
+
+
+if __name__ == "__main__":
+    print("generates doc/plots/layout.png from build/layout/*.gds")
+    draw(Path(sys.argv[1] if len(sys.argv) > 1 else "doc/plots/layout.png"))
