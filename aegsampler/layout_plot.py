@@ -22,10 +22,14 @@ def draw(image_path):
     layout.dbu = 0.001
     top = layout.create_cell("core")
     x = 0.0
+    built = [name for name in CELLS if (GDS / f"{name}.gds").exists()]
+    if not built:
+        raise SystemExit(f"no GDS under {GDS}; run make layout first")
     for name in CELLS:
+        if name not in built:
+            print(f"note: {name} is not drawn yet and is left out of the plot")
+    for name in built:
         path = GDS / f"{name}.gds"
-        if not path.exists():
-            raise SystemExit(f"{path} is missing; run make layout first")
         block = db.Layout()
         block.read(str(path))
         source = block.cell(name)
