@@ -9,13 +9,13 @@ xrcd cm gnd gnd rppd w=1u l=30.6u b=0
 xccm cm gnd cap_cmim w=20u l=20u
 
 * limiting pair, ap is high while clkp > clkn
-* 90 ohm loads at 3.5 mA, shared 15 ohm sets the 0.05 V drop of the high level
-* 0.32 V of swing rather than 0.4 V: the switch tail node dips by half the swing at each
-* crossing, and its capacitance turned a larger dip into 7 mA peaks of i_t1
+* 70 ohm loads at 3.5 mA, shared 15 ohm sets the 0.05 V drop of the high level
+* 0.25 V of swing rather than 0.4 V: the switch tail node dips by half the swing at each
+* crossing, and recharging it drew peaks of i_t1 near twice the mean out of b
 xq1 an clkp te gnd npn13G2 Nx=3
 xq2 ap clkn te gnd npn13G2 Nx=3
-xrlp ct ap gnd rppd w=4u l=1.27u b=0
-xrln ct an gnd rppd w=4u l=1.27u b=0
+xrlp ct ap gnd rppd w=4u l=0.99u b=0
+xrln ct an gnd rppd w=4u l=0.99u b=0
 xrct vcc ct gnd rppd w=12u l=0.6u b=0
 
 * pair tail, kept at Nx=3 because tail capacitance on te deepens the low level and skews duty

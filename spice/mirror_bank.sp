@@ -1,4 +1,4 @@
-.subckt mirror_bank iref vbn vgn vgd vcc gnd
+.subckt mirror_bank iref vbn vgn vgd ihc vcc gnd
 
 * iref diodes, one 100 uA unit under an hv level shift
 * the shift sets the copy's cascode gate, so the copy's drain sits at the unit's vgs
@@ -8,6 +8,10 @@ xm0c iref iref m0d gnd sg13_hv_nmos w=4u l=0.45u ng=2 ad=1.2p as=1.2p pd=10u ps=
 * five units for the npn reference, the hv cascode keeps the lv copy below 0.7 V
 xm1 m1d vgn gnd gnd sg13_lv_nmos w=100u l=1u ng=20 ad=29p as=29p pd=210u ps=210u
 xm1c pd0 iref m1d gnd sg13_hv_nmos w=20u l=0.45u ng=10 ad=6p as=6p pd=46u ps=46u
+
+* ten units sunk from the sampler's hold-cascode base resistor, hv cascode on the drain
+xm2 m2d vgn gnd gnd sg13_lv_nmos w=200u l=1u ng=40 ad=58p as=58p pd=420u ps=420u
+xm2c ihc iref m2d gnd sg13_hv_nmos w=40u l=0.45u ng=20 ad=12p as=12p pd=92u ps=92u
 
 * p-type turn-around, hv so that the full supply never stresses it
 xp0 pd0 pd0 vcc vcc sg13_hv_pmos w=400u l=1u ng=40 ad=116p as=116p pd=820u ps=820u

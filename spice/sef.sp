@@ -1,4 +1,4 @@
-.subckt sef bp bn hp hn ckt ckh vgn vcc gnd
+.subckt sef bp bn hp hn ckt ckh vgn vhc vcc gnd
 
 * hold followers, three emitters keep cbe near 7.4 fF at 1.2 mA each
 xq1p vcc bp hp gnd npn13G2 Nx=3
@@ -18,7 +18,8 @@ xq4n hn ckt en gnd npn13G2 Nx=4
 xq3n yn ckh en gnd npn13G2 Nx=4
 
 * hold cascodes, the hold current reaches b without passing the inverter
-* base 0.3 V below vcc so the cascode keeps out of saturation with b 0.6 V down in hold
+* base a fixed 0.33 V below vcc: q3 and the cascode share what is left between b in hold
+* and the switch emitters, and a supply ratio would starve q3 at 2.75 V
 xq5p bp vhc yp gnd npn13G2 Nx=3
 xq5n bn vhc yn gnd npn13G2 Nx=3
 
@@ -26,13 +27,13 @@ xq5n bn vhc yn gnd npn13G2 Nx=3
 xrsp yp gnd gnd rppd w=1u l=31u b=0
 xrsn yn gnd gnd rppd w=1u l=31u b=0
 
-* cascode base, vcc - 0.3 V from a 0.5 mA divider, bypassed for the clock-rate base current
-xrhu vcc vhc gnd rppd w=4u l=9.2u b=0
-xrhd vhc gnd gnd rppd w=1u l=16.9u b=0
+* cascode base, 1 mA of the mirror bank's sink through 330 ohm from vcc
+* bypassed for the clock-rate base current
+xrhu vcc vhc gnd rppd w=4u l=5.05u b=0
 xchc vhc gnd cap_cmim w=26u l=26u
 
-* i_t1 = 5 mA per side, 50 units of the vgn line, 0.4 V across 80 ohm of rl
-xmtp ep vgn gnd gnd sg13_lv_nmos w=1000u l=1u ng=200 ad=290p as=290p pd=2006u ps=2006u
-xmtn en vgn gnd gnd sg13_lv_nmos w=1000u l=1u ng=200 ad=290p as=290p pd=2006u ps=2006u
+* i_t1 = 4.5 mA per side, 45 units of the vgn line, 0.36 V across 80 ohm of rl
+xmtp ep vgn gnd gnd sg13_lv_nmos w=900u l=1u ng=180 ad=261p as=261p pd=1806u ps=1806u
+xmtn en vgn gnd gnd sg13_lv_nmos w=900u l=1u ng=180 ad=261p as=261p pd=1806u ps=1806u
 
 .ends sef
