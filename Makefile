@@ -5,7 +5,7 @@ SIM := build/signoff/aegsampler.sim.sim/spec/sim/typical
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: sim test pytest signoff trim corners clean
+.PHONY: sim test pytest signoff trim corners crossed clean
 
 $(VENV)/.installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -44,6 +44,25 @@ layout:
 	mkdir -p build/layout
 	PYTHON_EXE=$(PYTHON_EXE) magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; exit 1)
 	@grep -h 'EXTBlock' build/layout/magic.log
+
+CROSSED_BENCHES := aegsampler:tia_loop aegsampler:track aegsampler:stress aegsampler:sim \
+	follower_inverter:block_follower_inverter cclk_bank:block_cclk_bank
+CROSSINGS := slow_hot:2.25:105 fast_cold:2.75:-40 fast_low_hot:2.25:105 slow_high_cold:2.75:-40 \
+	passives_slow:2.5:27 passives_fast:2.5:27
+
+crossed: $(VENV)/.installed layout
+	rm -rf build/crossed && mkdir -p build/crossed
+	@for pair in $(CROSSED_BENCHES); do \
+		config=$${pair%%:*}; bench=$${pair#*:}; \
+		for crossing in $(CROSSINGS); do \
+			name=$${crossing%%:*}; rest=$${crossing#*:}; vdd=$${rest%%:*}; temp=$${rest#*:}; \
+			out=build/crossed/$$bench@$$name; \
+			echo "$$bench at $$name ($$vdd V, $$temp C)"; \
+			signoff sim crossed/$$config.toml $$bench --corner $$name --at vdd=$$vdd --at temp=$$temp \
+				--samples 0 --out $$out > $$out.log 2>&1; mv $$out.log $$out/sim.log 2>/dev/null || true; \
+		done; \
+	done
+	python3 -m aegsampler.crossed build/crossed > doc/crossed_corners.md
 
 clean:
 	rm -rf build

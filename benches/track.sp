@@ -20,10 +20,12 @@ vkn kn 0 {0.8*vdd-0.4}
 rkp kp clkp 50
 rkn kn clkn 50
 
-vt3 trim3 0 {vddl}
-vt2 trim2 0 0
-vt1 trim1 0 0
-vt0 trim0 0 0
+* trim code, swept over all 16 codes for the bandwidth
+.param b3=1 b2=0 b1=0 b0=0
+vt3 trim3 0 {b3*vddl}
+vt2 trim2 0 {b2*vddl}
+vt1 trim1 0 {b1*vddl}
+vt0 trim0 0 {b0*vddl}
 
 rlp outp vcc 50
 rln outn vcc 50
@@ -34,14 +36,47 @@ xdut inp inn clkp clkn outp outn iref trim3 trim2 trim1 trim0 vcc 0 aegsampler
 
 .control
 set num_threads=1
+
+* least bandwidth over every code, because the row holds after trim
+let least = 1e15
+let leastcode = -1
+foreach code 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0
+  let c = $code
+  let bit3 = floor(c/8)
+  let bit2 = floor(c/4) - 2*bit3
+  let bit1 = floor(c/2) - 4*bit3 - 2*bit2
+  let bit0 = c - 8*bit3 - 4*bit2 - 2*bit1
+  alterparam b3=$&bit3
+  alterparam b2=$&bit2
+  alterparam b1=$&bit1
+  alterparam b0=$&bit0
+  reset
+  ac dec 40 100meg 100g
+  let gain_db = db((v(outp)-v(outn))/v(sp,sn))
+  meas ac lf find gain_db at=1g
+  let target = lf - 3
+  meas ac f3 when gain_db=target fall=1
+  if f3 < least
+    let least = f3
+    let leastcode = c
+  end
+  destroy all
+end
+let bandwidth_ghz = least/1e9
+echo "least bandwidth at code $&leastcode"
+print bandwidth_ghz
+
+* mid-scale code for the gain, s11 and noise
+alterparam b3=1
+alterparam b2=0
+alterparam b1=0
+alterparam b0=0
+reset
 ac dec 40 100meg 100g
 let gain = (v(outp)-v(outn))/v(sp,sn)
 let gain_db = db(gain)
 meas ac gain_lf_db find gain_db at=1g
-let target = gain_lf_db - 3
-meas ac bandwidth_hz when gain_db=target fall=1
-let bandwidth_ghz = bandwidth_hz/1e9
-print gain_lf_db bandwidth_ghz
+print gain_lf_db
 
 let zin = v(inp,inn)/(-i(vin))
 let gamma = (zin-100)/(zin+100)
@@ -51,10 +86,11 @@ print s11_db
 
 let pins = mag((v(outp)-v(outn))/v(inp,inn))
 meas ac pin_gain_10g find pins at=10g
+set pin_gain = $&pin_gain_10g
 noise v(outp,outn) vin lin 2 10g 10.001g
 setplot noise1
 let onoise10 = onoise_spectrum[0]
-let noise_nv_rthz = 1e9*onoise10/ac1.pin_gain_10g
+let noise_nv_rthz = 1e9*onoise10/$pin_gain
 echo "note: noise_nv_rthz is an estimate from .noise, referred to the input pins, source resistors noiseless"
 print noise_nv_rthz
 .endc
