@@ -2,8 +2,8 @@
 set follower_inverter {
     pair_nx 2
     tail_nx 4
-    degeneration {w 2 l 0.60}
-    tail_res {w 2 l 1.19}
+    degeneration {w 2 l 0.55}
+    tail_res {w 2 l 1.49}
     load_res {w 4 l 1.04}
 }
 
@@ -16,14 +16,28 @@ set cclk_bank {
     switch_l 0.13
 }
 
+# sef: devices as in spice/sef.sp, tails folded into rows of nf fingers
+set sef {
+    hold_nx 3
+    switch_nx 4
+    cascode_nx 3
+    damping {w 40 l 0.5}
+    standing {w 1 l 31}
+    cascode_res {w 4 l 5.05}
+    hold_cap 7.2
+    cascode_cap 26
+    tail {w 5 l 1 nf 20 rows 9}
+}
+
 set out build/layout
 set python $env(PYTHON_EXE)
 set here [file dirname [file normalize [info script]]]
 
 # npn13G2 cells for every Nx used below
 file mkdir $out
-exec $python $here/kit_cells.py npn $out/npn13G2.gds \
-    [dict get $follower_inverter pair_nx] [dict get $follower_inverter tail_nx]
+exec $python $here/kit_cells.py npn $out/npn13G2.gds {*}[lsort -unique -integer [list \
+    [dict get $follower_inverter pair_nx] [dict get $follower_inverter tail_nx] \
+    [dict get $sef hold_nx] [dict get $sef switch_nx] [dict get $sef cascode_nx]]]
 gds readonly true
 gds read $out/npn13G2.gds
 
@@ -42,6 +56,7 @@ proc via {cut lower upper x1 y1 x2 y2} {
 }
 
 proc via1 {x1 y1 x2 y2} { via via1 metal1 metal2 $x1 $y1 $x2 $y2 }
+proc via2 {x1 y1 x2 y2} { via via2 metal2 metal3 $x1 $y1 $x2 $y2 }
 
 # one cut on a small pad, for device pins
 proc via_at {cut lower upper x y} {
@@ -61,6 +76,17 @@ proc stack {x y {top false}} {
     }
     foreach cut {via2 via3 via4} {
         rect $cut [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    }
+}
+
+# metal1 to metal5 pads with a via array between each pair
+proc tower {x y half {from 1} {to 5}} {
+    set x1 [expr {$x - $half}]
+    set y1 [expr {$y - $half}]
+    set x2 [expr {$x + $half}]
+    set y2 [expr {$y + $half}]
+    for {set level $from} {$level < $to} {incr level} {
+        via via$level metal$level metal[expr {$level + 1}] $x1 $y1 $x2 $y2
     }
 }
 
@@ -352,6 +378,244 @@ proc draw_cclk_bank {sizes} {
     finish cclk_bank
 }
 
+# sef, side p left of x = 0 and side n its mirror image
+# rows from the top: cascode base cap, hold caps over their damping resistors, vcc,
+# hold followers beside the track devices, cascodes beside the hold devices, tails
+proc draw_sef {sizes} {
+    global npn_base npn_emitter
+    dict with sizes {}
+    load sef -silent
+    set inner_x 7
+    set outer_x 21
+    set row_a 0
+    set row_b -8
+    set ckt_y -2.7
+    set ckh_y -10.2
+    set vhc_y -11.4
+    set clock_x 24.3
+    set tail_top -16
+    set tail_pitch 6.2
+    set edge 36
+    set finger 1.38
+    dict with tail {}
+    # substrate ties between rows 2 and 3 and rows 6 and 7 for the 20 um latch-up rule
+    set ties {3 7}
+    proc tail_y {row} [string map [list TOP $tail_top PITCH $tail_pitch TIES $ties] {
+        set shift 0
+        foreach tie {TIES} { if {$row >= $tie} { set shift [expr {$shift + 1.8}] } }
+        expr {TOP - $row * PITCH - $shift}
+    }]
+    set last_row [tail_y [expr {[dict get $tail rows] - 1}]]
+    set rail_y [expr {$last_row - 3.4}]
+    set hold_span [npn_span $hold_nx]
+    set switch_span [npn_span $switch_nx]
+    set cascode_span [npn_span $cascode_nx]
+    lassign $npn_emitter e1 e2
+
+    foreach side {p n} s {-1 1} b {bp bn} h {hp hn} {
+        set turn [expr {$s > 0 ? "sideways" : ""}]
+        set x1 [expr {$s * $inner_x}]
+        set x2 [expr {$s * $outer_x}]
+        set xc [expr {$s * $clock_x}]
+
+        # devices
+        npn q1$side $hold_nx $x1 $row_a $turn
+        npn q4$side $switch_nx $x2 $row_a $turn
+        npn q5$side $cascode_nx $x1 $row_b $turn
+        npn q3$side $switch_nx $x2 $row_b $turn
+
+
+        # vcc onto the hold follower collector, 8 mA peak over 5.5 um of Metal1 and Metal2
+        lassign [npn_collector $hold_nx] c1 c2
+        rect metal1 [expr {$x1 - $hold_span}] $c1 [expr {$x1 + $hold_span}] [expr {$c1 + 1.1}]
+        via1 [expr {$x1 - $hold_span}] $c1 [expr {$x1 + $hold_span}] [expr {$c1 + 1.1}]
+        rect metal2 [expr {$x1 - $hold_span}] $c1 [expr {$x1 + $hold_span}] 8
+
+        # b from the follower base down to the cascode collector, 4.5 mA of hold current
+        # on 3 um of Metal1 and Metal2
+        set top [expr {$row_a + [lindex $npn_base 1]}]
+        set bottom [expr {$row_b + $c1}]
+        rect metal1 [expr {$x1 - 1.5}] $bottom [expr {$x1 + 1.5}] $top
+        rect metal2 [expr {$x1 - 1.5}] $bottom [expr {$x1 + 1.5}] $top
+        via1 [expr {$x1 - 1.5}] -4.6 [expr {$x1 + 1.5}] -3.4
+        label_port $b metal2 $x1 -2.5
+
+        # h from the follower emitters across to the track collector, 4.5 mA in track
+        # on 1.55 um of Metal2 and Metal3, then up to the damping resistor on Metal3
+        set channel [expr {$s * 12}]
+        set reach [expr {$hold_span - 0.575}]
+        set over [expr {$x2 + $s * $switch_span}]
+        lassign [npn_collector $switch_nx] d1 d2
+        rect metal1 [expr {$x2 - $switch_span}] $d1 [expr {$x2 + $switch_span}] [expr {$d1 + 1.1}]
+        via1 [expr {$x2 - $switch_span}] $d1 [expr {$x2 + $switch_span}] [expr {$d1 + 1.1}]
+        foreach metal {metal2 metal3} {
+            rect $metal [expr {$x1 - $s * $reach}] $e1 [expr {$channel + $s * 1}] $e2
+            rect $metal [expr {$channel - $s * 1}] $e1 [expr {$channel + $s * 1}] $d1
+            rect $metal [expr {$channel - $s * 1}] $d1 $over 3.0
+        }
+        via2 [expr {$x1 - 1.4}] [expr {$e1 + 0.005}] [expr {$x1 + 1.4}] [expr {$e2 - 0.005}]
+        via2 [expr {$x2 - 1.4}] $d1 [expr {$x2 + 1.4}] 2.96
+        rect metal3 [expr {$channel - $s * 1}] 3.0 [expr {$channel + $s * 1}] 10.3
+        label_port $h metal2 $channel 0
+
+        # y from the cascode emitters to the hold collector and the standing resistor,
+        # 4.5 mA in hold on Metal2 and Metal3 beside the switch pair, Metal2 across it
+        set jog [expr {$s * 15.75}]
+        set reach [expr {$cascode_span - 0.575}]
+        lassign [list [expr {$row_b + $e1}] [expr {$row_b + $e2}]] y1 y2
+        set yc1 [expr {$row_b + $d1}]
+        foreach metal {metal2 metal3} {
+            rect $metal [expr {$x1 - $s * $reach}] $y1 [expr {$jog + $s * 0.75}] $y2
+            rect $metal [expr {$jog - $s * 0.75}] $y1 [expr {$jog + $s * 0.75}] -4.0
+        }
+        via2 [expr {$x1 - 1.4}] [expr {$y1 + 0.005}] [expr {$x1 + 1.4}] [expr {$y2 - 0.005}]
+        via2 [expr {$jog - 0.75}] [expr {$yc1 + 0.1}] [expr {$jog + 0.75}] -4.1
+        rect metal1 [expr {$x2 - $switch_span}] $yc1 [expr {$x2 + $switch_span}] [expr {$yc1 + 1.1}]
+        via1 [expr {$x2 - $switch_span}] $yc1 [expr {$x2 + $switch_span}] [expr {$yc1 + 1.1}]
+        set rs_x [expr {$s * 31.5}]
+        rect metal2 [expr {$jog - $s * 0.75}] $yc1 [expr {$rs_x + $s * 0.5}] -4.0
+
+        # standing resistor down to a gnd bus of the tails
+        set ground_row 3
+        set rs_bottom [expr {[tail_y $ground_row] - 1.4}]
+        set rs_top [expr {$rs_bottom + [dict get $standing l] + 0.56}]
+        if {$rs_top < $yc1 || $rs_top > -4.2} { error "standing resistor top at $rs_top" }
+        rppd rs$side $standing $rs_x $rs_top
+        rect metal2 $rs_x [expr {$rs_bottom - 0.2}] [expr {$s * 29}] [expr {$rs_bottom + 0.2}]
+
+        # e down from the switch pair to the tails, 4.5 mA (8 mA peak) on 4 um of Metal3
+        via2 [expr {$x2 - 2}] [expr {$row_a - 0.69}] [expr {$x2 + 2}] [expr {$row_a + 0.69}]
+        via2 [expr {$x2 - 2}] [expr {$row_b - 0.69}] [expr {$x2 + 2}] [expr {$row_b + 0.69}]
+        rect metal3 [expr {$x2 - 2}] [expr {$row_a + 0.69}] [expr {$x2 + 2}] [expr {$last_row + 0.3}]
+
+        # bases: ckt and ckh on Metal5 lines, vhc on a Metal4 line
+        foreach device [list q4$side q3$side q5$side] x [list $xc $xc $x1] \
+            y [list $row_a $row_b $row_b] line [list $ckt_y $ckh_y $vhc_y] to {5 5 4} {
+            set base [expr {$y + [lindex $npn_base 0]}]
+            set span [npn_span [expr {$device eq "q5$side" ? $cascode_nx : $switch_nx}]]
+            set xe [expr {$device eq "q5$side" ? $x1 : $x2}]
+            rect metal1 [expr {$xe - $span}] $base [expr {$xe + $span}] [expr {$y + [lindex $npn_base 1]}]
+            rect metal1 [expr {$x - 0.3}] $base [expr {$x + 0.3}] $line
+            tower $x $line 0.45 1 $to
+        }
+
+        # tail rows, gates joined across the axis on Metal1
+        for {set row 0} {$row < $rows} {incr row} {
+            set yc [tail_y $row]
+            set name m$side$row
+            place $name sg13g2::sg13_lv_nmos G0 [expr {$s * 2.19}] [expr {$yc + 2.625}] \
+                [list [expr {$s > 0 ? "" : "sideways"}] \
+                [list w $w l $l nf $nf topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 guard 0]]
+            rect metal1 0 [expr {$yc + 2.545}] [expr {$s * (1.5 + $nf * $finger - 0.21)}] [expr {$yc + 2.705}]
+
+            # drains (e) on the upper Metal2 bus, sources (gnd) on the lower
+            for {set k 0} {$k <= $nf} {incr k} {
+                set fx [expr {$s * (1.5 + $k * $finger)}]
+                if {$k % 2 == 0} {
+                    via1 [expr {$fx - 0.16}] [expr {$yc + 0.3}] [expr {$fx + 0.16}] [expr {$yc + 2.25}]
+                } else {
+                    via1 [expr {$fx - 0.16}] [expr {$yc - 2.45}] [expr {$fx + 0.16}] [expr {$yc - 0.3}]
+                }
+            }
+            set end [expr {$s * (1.5 + $nf * $finger + 0.16)}]
+            rect metal2 [expr {$s * 1.34}] [expr {$yc + 0.3}] $end [expr {$yc + 2.25}]
+            rect metal2 [expr {$s * 1.34}] [expr {$yc - 2.45}] $end [expr {$yc - 0.3}]
+            via2 [expr {$x2 - 2}] [expr {$yc + 0.44}] [expr {$x2 + 2}] [expr {$yc + 1.94}]
+            foreach column {7 27} {
+                set gx [expr {$s * $column}]
+                via2 [expr {$gx - 2}] [expr {$yc - 2.25}] [expr {$gx + 2}] [expr {$yc - 0.75}]
+            }
+        }
+
+        # gnd columns over the tails, 2 x 4 um of Metal3 for the 4.5 mA of a side
+        foreach column {7 27} {
+            set gx [expr {$s * $column}]
+            rect metal3 [expr {$gx - 2}] [expr {$tail_top - 0.2}] [expr {$gx + 2}] $rail_y
+        }
+    }
+
+    # vgn down the axis
+    for {set row 0} {$row < $rows} {incr row} {
+        via_at via1 metal1 metal2 0 [expr {[tail_y $row] + 2.625}]
+    }
+
+    # substrate ties, onto the gnd columns
+    foreach tie $ties {
+        set ty [expr {([tail_y [expr {$tie - 1}]] + [tail_y $tie]) / 2}]
+        substrate_tap -29 [expr {$ty - 0.4}] 29 [expr {$ty + 0.4}]
+        foreach column {-27 -7 7 27} {
+            via1 [expr {$column - 2}] [expr {$ty - 0.4}] [expr {$column + 2}] [expr {$ty + 0.4}]
+            via2 [expr {$column - 2}] [expr {$ty - 0.4}] [expr {$column + 2}] [expr {$ty + 0.4}]
+        }
+    }
+    rect metal2 -0.3 [expr {$tail_top + 2.8}] 0.3 [expr {$last_row + 2.4}]
+    label_port vgn metal2 0 [expr {$tail_top + 2.625}]
+
+    # gnd rail and substrate tap under the tails
+    rect metal3 -$edge [expr {$rail_y - 2.0}] $edge $rail_y
+    substrate_tap -29 [expr {$rail_y - 1.6}] 29 [expr {$rail_y - 0.4}]
+    via1 -29 [expr {$rail_y - 1.6}] 29 [expr {$rail_y - 0.4}]
+    via2 -29 [expr {$rail_y - 1.6}] 29 [expr {$rail_y - 0.4}]
+    label_port gnd metal3 0 [expr {$rail_y - 1.0}]
+
+    # clock and cascode base lines
+    rect metal5 -$clock_x [expr {$ckt_y - 0.4}] $clock_x [expr {$ckt_y + 0.4}]
+    label_port ckt metal5 0 $ckt_y
+    rect metal5 -$clock_x [expr {$ckh_y - 0.4}] $clock_x [expr {$ckh_y + 0.4}]
+    label_port ckh metal5 0 $ckh_y
+    rect metal4 -$inner_x [expr {$vhc_y - 0.3}] $inner_x [expr {$vhc_y + 0.3}]
+
+    # vcc rail, 2 x 8 mA peak on 4 um of Metal2
+    rect metal2 -$edge 4 $edge 8
+    label_port vcc metal2 0 6
+
+    # damping resistors in one row above vcc, hold caps side by side over them
+    set rd_y 10.5
+    set cap_bottom 12.5
+    foreach side {p n} s {-1 1} {
+        set xr [expr {$s * 21}]
+        rppd rd$side $damping $xr [expr {$rd_y + [dict get $damping l] / 2 + 0.28}]
+        lassign [pin rd$side R2] - low
+        lassign [pin rd$side R1] - high
+        if {$low > $high} { lassign [list $high $low] low high }
+        set channel [expr {$s * 12}]
+        rect metal2 [expr {$channel - 1}] [expr {$low - 0.2}] [expr {$channel + 1}] [expr {$low + 0.2}]
+        via2 [expr {$channel - 1}] [expr {$low - 0.185}] [expr {$channel + 1}] [expr {$low + 0.185}]
+
+        set xh [expr {$s * 5.2}]
+        set half [expr {$hold_cap / 2 + 0.6}]
+        mim ch$side $hold_cap $xh [expr {$cap_bottom + $half}]
+        stack $xh [expr {$high + 0.2}] true
+        rect metal6 [expr {$xh - 0.82}] [expr {$high + 0.2}] [expr {$xh + 0.82}] [expr {$cap_bottom + $half}]
+
+        # gnd to the bottom plates down the outer edges on Metal5
+        set gx [expr {$s * $edge}]
+        rect metal5 [expr {$xh + $s * $half}] [expr {$cap_bottom + 1.5}] $gx [expr {$cap_bottom + 2 * $half - 1.5}]
+        rect metal5 [expr {$gx - $s * 2}] [expr {$rail_y - 2.0}] $gx 45.5
+        tower [expr {$gx - $s * 1}] [expr {$rail_y - 1.0}] 0.69 3 5
+    }
+
+    # cascode base bias, 1 mA through the resistor from vcc and its bypass cap
+    set chc_half [expr {$cascode_cap / 2 + 0.6}]
+    set chc_y [expr {25 + $chc_half}]
+    mim chc $cascode_cap 0 $chc_y
+    rect metal5 [expr {-$edge}] 31.5 [expr {$edge}] 45.5
+    rppd rhu $cascode_res -20 [expr {23 + [dict get $cascode_res l] + 0.56}]
+    lassign [pin rhu R2] - vcc_end
+    lassign [pin rhu R1] - vhc_end
+    via2 -20.75 [expr {$vcc_end - 0.185}] -19.25 [expr {$vcc_end + 0.185}]
+    rect metal3 -20.75 4 -19.25 [expr {$vcc_end + 0.185}]
+    via2 -20.75 4.1 -19.25 5.5
+    stack -20 $vhc_end true
+    rect metal6 -20.82 [expr {$vhc_end - 0.82}] 0 [expr {$vhc_end + 0.82}]
+    stack 0 23.4 true
+    rect metal6 -0.82 23.4 0.82 $chc_y
+    rect metal4 -0.3 23.4 0.3 $vhc_y
+    label_port vhc metal4 0 -6
+    finish sef
+}
+
 draw_follower_inverter $follower_inverter
 draw_cclk_bank $cclk_bank
+draw_sef $sef
 quit -noprompt

@@ -1,0 +1,38 @@
+sef alone, track bandwidth from b to h with the inverter's load and the driver's input
+vvcc vcc 0 {vdd}
+
+* vgn from an lv nMOS diode at 100 uA, 45 units of it in each tail
+iref vcc vgn dc 100u
+xmr vgn vgn 0 0 sg13_lv_nmos w=20u l=1u ng=4 ad=5.8p as=5.8p pd=41u ps=41u
+
+* vhc from the mirror bank's 1 mA sink through the 330 ohm on chip
+ihc vhc 0 dc 1m
+
+* clock held in track
+vckt ckt 0 {vdd-0.9}
+vckh ckh 0 {vdd-1.15}
+
+* b from the inverter, 80 ohm of load 0.16 V below vcc
+vmid bm vcc dc -0.16
+vbp sp bm dc 0 ac 0.5
+vbn sn bm dc 0 ac 0.5 180
+rbp sp bp 80
+rbn sn bn 80
+
+xdut bp bn hp hn ckt ckh vgn vhc vcc 0 sef
+
+* the driver's input, about 30 fF a side
+clp hp 0 30f
+cln hn 0 30f
+
+.control
+set num_threads=1
+ac dec 40 100meg 300g
+let gain = db((v(hp)-v(hn))/v(sp,sn))
+meas ac gain_db find gain at=100meg
+let target = gain_db - 3
+meas ac bandwidth_hz when gain=target fall=1
+let bandwidth_ghz = bandwidth_hz/1e9
+print gain_db bandwidth_ghz
+.endc
+.end
