@@ -440,6 +440,8 @@ proc draw_sef {sizes} {
         via1 [expr {$x1 - 1.5}] -4.6 [expr {$x1 + 1.5}] -3.4
         label_port $b metal2 $x1 -2.5
 
+        # the kit cell joins its emitters on Metal2 with its own Via1, so a second array
+        # over them breaks V1.a and V1.b and is left out
         # h from the follower emitters across to the track collector, 4.5 mA in track
         # on 1.55 um of Metal2 and Metal3, then up to the damping resistor on Metal3
         set channel [expr {$s * 12}]
@@ -489,6 +491,7 @@ proc draw_sef {sizes} {
         rect metal3 [expr {$x2 - 2}] [expr {$row_a + 0.69}] [expr {$x2 + 2}] [expr {$last_row + 0.3}]
 
         # bases: ckt and ckh on Metal5 lines, vhc on a Metal4 line
+        # cover the whole base strip, because Magic leaves the kit cell's base open under a partial overlap
         foreach device [list q4$side q3$side q5$side] x [list $xc $xc $x1] \
             y [list $row_a $row_b $row_b] line [list $ckt_y $ckh_y $vhc_y] to {5 5 4} {
             set base [expr {$y + [lindex $npn_base 0]}]
