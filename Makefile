@@ -5,14 +5,14 @@ SIM := build/signoff/aegsampler.sim.sim/spec/sim/typical
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: sim test pytest signoff trim corners crossed clean
+.PHONY: sim test pytest signoff post trim corners crossed clean
 
 $(VENV)/.installed: requirements.txt
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
-sim: $(VENV)/.installed
+sim: $(VENV)/.installed layout
 	signoff sim $(CONFIG) sim --corner typical
 	python3 -m aegsampler.plots held $(SIM)/sim.dat doc/plots/held_samples.png
 
@@ -21,15 +21,19 @@ test: pytest signoff
 pytest: $(VENV)/.installed
 	python3 -m pytest -q -rxX tests
 
-signoff: $(VENV)/.installed
+signoff: $(VENV)/.installed layout
 	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \
 	done; exit $$status
 
-trim: $(VENV)/.installed
+post: $(VENV)/.installed layout
+	signoff run $(CONFIG)
+	python3 -m aegsampler.results build/signoff/aegsampler/spec/values.csv --readme README.md
+
+trim: $(VENV)/.installed layout
 	signoff sim $(CONFIG) trimmed --corner $(CORNER)
 
-corners: $(VENV)/.installed
+corners: $(VENV)/.installed layout
 	@for bench in sim track tia_loop stress trimmed; do \
 		for corner in typical slow fast; do \
 			signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \

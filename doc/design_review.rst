@@ -2,9 +2,13 @@ Design review
 =============
 
 The plan was reviewed before design work by reading and arithmetic against the kit's VBIC model cards and
-the SG13G2 process specification. A second reading added three cases, and the first transistor-level
-simulations added more. Each row names the test or signoff run that now covers it. "Open" means the row
-is still listed in ``signoff/pending`` or as a listed miss of the test suite.
+the SG13G2 process specification (rows 1 to 11). The first transistor-level cut was then read and run
+block by block, and its planned repair read again (rows 12 to 22, numbered as in that review). Rows S1 to
+S6 were found in simulation while building. Each row names the test or signoff run that now covers it.
+"Open" means the row is still listed in ``signoff/pending`` or as a listed miss of the test suite.
+
+Plan
+----
 
 .. list-table::
    :header-rows: 1
@@ -19,20 +23,20 @@ is still listed in ``signoff/pending`` or as a listed miss of the test suite.
      - Resistive loads with 0.1 V of DC drop against a 75 mV peak swing moved device currents by 75 %,
        which computes to -26 dBc of TIA distortion.
      - blocks THD
-     - 200 mVpp differential at every node, 0.4 V TIA collector drop, the inverter current fed through a
-       cascode with a bleed resistor, HD3 budgeted at -50 dBc a stage.
-     - rows thd and thd_mismatch (trimmed bench), the THD printed by the sim bench
+     - 200 mVpp differential at every node, 0.4 V TIA collector drop, HD3 budgeted at -50 dBc a stage. B now
+       carries 0.16 V of DC drop in RL, three times its peak swing, to leave the inverter room in hold
+       (row 19).
+     - rows thd, thd_mismatch and thd_grid (trimmed bench), the THD printed by the sim bench
    * - 2
      - RL of 167 ohm against 40 to 56 fF of C_B put the B pole near 20 GHz and the chain at 13 to 16 GHz.
      - blocks bandwidth
-     - Q1 with three emitters, RL about 115 ohm (now 100 ohm, see row 16), C_B under 32 fF.
-     - row bandwidth (track bench) at -40, 27 and 105 C; the track bench prints gain_lf_db
+     - Q1 with three emitters, RL now 80 ohm because the Cclk bank counts twice at B (row 21).
+     - row bandwidth (track bench, least over all 16 codes) at -40, 27 and 105 C
    * - 3
      - Feedthrough and the function figure read the driver's settling when the reads sit at the hold edge.
      - blocks feedthrough, trim and function
-     - Reads at 60 % and 96 % of the delayed hold window, mid-hold sample for THD. Open in part: with two
-       3 ps poles the reads still see a settling residual of -38.3 dB, see row 17.
-     - tests/test_measure.py (ideal sampler with two 3 ps and two 0.5 ps poles, planted -30 dB, swapped edge)
+     - Feedthrough is fitted over the hold's plateau with the settling taken out by its shape (row 17).
+     - tests/test_measure.py
    * - 4
      - Sources under one VBE reached 1.61 to 1.64 V of Vce at 2.75 V, 105 C with 0.35 V of degeneration.
      - blocks vce
@@ -41,24 +45,25 @@ is still listed in ``signoff/pending`` or as a listed miss of the test suite.
    * - 5
      - Collectors near vcc with emitters two VBEs down saw 1.8 to 1.9 V of Vce.
      - blocks vce
-     - No input follower; cascodes with bases on vcc for the inverter, Q3 and the driver.
-     - row vce; row bandwidth
+     - No input follower; the hold switch and the driver are cascoded; the inverter sees about VBE + 0.2 V
+       and needs none.
+     - row vce; row vce_int_min
    * - 6
      - Cclk switch midpoints had no DC path, so a supply ramp could charge an off unit to 2.33 V.
      - blocks lv stress
-     - Every midpoint leaks to gnd through a 6 um long hv nMOS held on from vbn (about 250 kohm).
+     - Every midpoint leaks to gnd through a 6 um long hv nMOS held on from vbn.
      - project row lv_max (stress bench, power-up from 0 V with trim 1111); planted fault
        tests/faults/cclk_leakers_off.patch
    * - 7
      - The hold pedestal left the driver's npn sources at 0.13 to 0.19 V at slow.
      - costs THD at slow
-     - Driver and switch-pair sources are sg13_lv nMOS on vgn.
+     - Driver and switch-pair sources are sg13_lv nMOS.
      - rows function and thd at the slow corner
    * - 8
      - The signoff run did not fit a 2-core CI (150 to 250 CPU minutes).
      - blocks CI
      - The 16 codes run in one ngspice session with alterparam, 16 holds a code; faults aim at the stress
-       bench.
+       bench and the layout.
      - CPU times recorded in doc/failures.md from the signoff run
    * - 9
      - Five 50 GHz poles give 19.3 GHz, not 21 GHz.
@@ -76,49 +81,126 @@ is still listed in ``signoff/pending`` or as a listed miss of the test suite.
      - costs function and THD
      - About 4.5 ohm of rppd in series with each C_H.
      - rows function (sim bench) at every corner
+
+First cut and its repair
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
    * - 12
-     - The RL cascode starved at fast process and -40 C (0.37 mA left against 0.48 mA of peak signal) with
-       a 607 ohm bleed.
-     - blocks THD at fast, cold
-     - Bleed of about 950 ohm, so the cascode keeps 0.8 mA or more at every process and temperature
-       (1.7 times the peak signal).
-     - rows thd at every corner and the project row thd_temperature (trimmed bench, slow and fast process
-       at -40 and 105 C)
+     - The inverter pair saturates in hold: the hold current passed through its cascode, so X fell 0.3 V.
+     - blocks feedthrough
+     - The hold current reaches B through a cascode of its own (Q5); the inverter drives B directly. B's hold
+       signal rose from 12 to 22 dB below the input change to within 5 dB of it.
+     - project row vce_int_min (stress bench)
    * - 13
+     - The inverter cascode carried 3.56 mA per emitter averaged over a period at fast.
+     - blocks reliability
+     - The cascode is gone; every device's period mean is 1.49 mA per emitter or less.
+     - project row ic_emitter_max (stress bench)
+   * - 14
+     - The trim code did not hold over supply (-28.5 dB at slow, 2.75 V, -40 C).
+     - blocks feedthrough
+     - Rows 12 and 17; the trimmed bench runs at both supply ends and both temperature ends at slow and fast.
+       Open at slow, 105 C, 2.75 V, where the fit reads -24.1 dB (see doc/failures.md).
+     - project rows thd_grid and feedthrough_grid (trimmed bench)
+   * - 15
+     - The trim range was not centred (typical null at 0011, fast at 0001).
+     - costs feedthrough margin
+     - A fixed MIM plus binary units that scale whole; nulls at 1000 (typical, slow) and 0111 (fast) at the
+       trim conditions.
+     - code printed by every trimmed run; block row monotonic (cclk_bank)
+   * - 16
+     - The track bench's operating point fell back to a transient in 9 of 12 runs.
+     - blocks AC rows
+     - Nodesets near the answer in every bench that takes an operating point.
+     - track and tia_loop logs at every corner and crossing, read for "Transient op"
+       (doc/crossed_corners.md)
+   * - 17
+     - The feedthrough reading included the output's settling (-38.3 dB for an ideal sampler behind two
+       3 ps poles).
+     - costs feedthrough accuracy
+     - 15 reads from 30 % to 65 % of the hold, settling (a + b t) exp(-t/T) per hold with T up to 4 ps,
+       coupling in phase with the input up to 6 ps late. The ideal sampler reads -63 dB.
+     - tests/test_measure.py
+   * - 18
+     - Q3's own cascode saturates in hold if its base sits on vcc.
+     - blocks the saturation row
+     - Q5's base sits a fixed 0.33 V below vcc (1 mA of the mirror bank's sink through 330 ohm), bypassed
+       by a MIM, with a standing current from its emitter.
+     - rows vce and vce_int_min
+   * - 19
+     - A fixed forward-Vbc limit tests the wrong thing; the inverter's cascode was saturated in hold at
+       105 C.
+     - would block at cold and miss at hot
+     - Saturation is judged by the intrinsic Vce; the inverter has no cascode.
+     - project row vce_int_min at vdd 2.25 and 2.75, temp -40 and 105
+   * - 20
+     - The feedthrough misses followed the supply.
+     - blocks feedthrough
+     - Diagnosed first: H's hold signal moved 1.4 to 1.9 dB with the supply, the output reads 6 to 10 dB;
+       the driver's settling and the next acquisition were read as coupling (doc/failures.md).
+     - doc/failures.md; project rows feedthrough_grid
+   * - 21
+     - Bandwidth at slow 105 C had under 1 GHz left and the repair adds capacitance at B.
+     - blocks bandwidth
+     - RL 80 ohm; the track bench reports the least bandwidth over all 16 codes.
+     - row bandwidth
+   * - 22
+     - A second sinusoidal regressor hides delayed feedthrough.
+     - would pass a failing row
+     - Only the in-phase coupling is fitted, with delays up to 6 ps offered. Couplings 10 to 20 ps late read
+       2.8 dB low to 1.3 dB high and stay listed misses.
+     - tests/test_measure.py (listed misses with their figures)
+
+Found in simulation
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - The RL cascode starved at fast process and -40 C with a 607 ohm bleed.
+     - blocks THD at fast, cold
+     - The bleed and the cascode are gone (row 12).
+     - rows thd and thd_grid
+   * - S2
      - With vcc up before iref, the tails see over 2 V of Vce.
      - blocks vce at power-up
      - The ports require iref at full value whenever vcc is above 1.5 V; the stress bench applies iref
        exactly as vcc passes 1.5 V.
      - rows vce, veb_reverse and lv_max (stress bench)
-   * - 14
-     - THD sampled at 78 % of the hold window reads a signal-dependent settling tail 19 dB lower than at
+   * - S3
+     - THD sampled at 78 % of the hold window reads a signal-dependent settling tail lower than at
        mid-hold.
      - hides THD
-     - THD is taken at 50 % of the delayed window; the 78 % figure is printed beside it (thd78_dbc).
-     - rows thd and thd_mismatch; aegsampler.measure.analyse
-   * - 15
-     - The mirror bank held a stable state with every current at zero, because the copy's cascode gate sat
-       on vbn.
+     - THD is taken at 50 % of the delayed window; the 78 % figure is printed beside it.
+     - rows thd and thd_mismatch
+   * - S4
+     - The mirror bank held a stable state with every current at zero.
      - blocks start-up
      - The cascode gate comes from an hv level shift under the iref diode.
      - stress bench, power-up from 0 V at every corner
-   * - 16
-     - The chain reached 18.85 GHz at slow process, 105 C.
-     - blocks bandwidth
-     - RL 100 ohm with I_T1 = 4 mA (0.4 V hold drop kept), 78 fF drawn hold capacitor, 4.5 ohm damping.
-     - row bandwidth
-   * - 17
-     - The window definition cannot reach -50 dB on an ideal sampler with two 3 ps poles (-38.3 dB). The
-       trim first read mostly the driver's slow settling and the start of the next acquisition, and after
-       both were removed the code still does not hold to 105 C on the fast process (-29.04 dB).
-     - blocks feedthrough at fast
-     - Driver tails made short-channel, the output network removed, and the window's end taken at the foot
-       of the acquisition; the temperature drift is open, see doc/failures.md.
-     - tests/test_measure.py listed misses; rows feedthrough and feedthrough_mismatch in signoff/pending
-   * - 18
-     - The TIA loop gain with the 50 ohm source never reaches unity (-3.3 dB peak), so a phase margin at
-       unity gain does not exist in that state.
+   * - S5
+     - The TIA loop gain with the 50 ohm source never reaches unity, so no phase margin exists there.
      - hides stability
-     - The bench also breaks the loop with the input pins open, where the loop gain is largest, and takes
-       the smaller margin of both.
+     - The bench also breaks the loop with the input pins open and takes the smaller margin of both.
      - row tia_stability (tia_loop bench)
+   * - S6
+     - Recharging the switch pair's emitter node drew hold-current peaks near twice the mean out of B.
+     - costs function at slow and saturation margin
+     - 0.25 V of clock swing at the switch pairs, 4.5 mA of hold current.
+     - rows function and vce_int_min

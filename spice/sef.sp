@@ -1,6 +1,6 @@
 .subckt sef bp bn hp hn ckt ckh vgn vhc vcc gnd
 
-* hold followers, three emitters keep cbe near 7.4 fF at 1.2 mA each
+* hold followers, three emitters keep cbe near 7.4 fF at 1.5 mA each
 xq1p vcc bp hp gnd npn13G2 Nx=3
 xq1n vcc bn hn gnd npn13G2 Nx=3
 

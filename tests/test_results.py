@@ -1,7 +1,7 @@
 import pytest
 
 from aegsampler.measure import MeasurementError
-from aegsampler.results import read_values, table, worst
+from aegsampler.results import BEGIN, END, read_values, replace_table, table, worst
 
 ROWS = [{"name": "thd", "max": -34, "unit": "dBc"}, {"name": "bandwidth", "min": 20, "unit": "GHz"}]
 
@@ -19,21 +19,34 @@ def test_worst_against_a_min_is_the_smallest_in_either_order(values):
 def test_table_takes_each_corner_and_marks_a_miss(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\n"
-                    "thd,typical,-40,dBc,schematic\nthd,slow,-33,dBc,schematic\n"
+                    "thd,typical,-40,dBc,extracted\nthd,slow,-33,dBc,extracted\n"
                     "bandwidth,typical temp=-40,25,GHz,schematic\nbandwidth,typical temp=105,21,GHz,schematic\n")
-    lines = table(ROWS, read_values(path)).splitlines()
-    assert lines[2] == "| thd | at most -34 | dBc | -40 | -33 |  | **unmet** |"
-    assert lines[3] == "| bandwidth | at least 20 | GHz | 21 |  |  | met |"
+    lines = table(ROWS, *read_values(path)).splitlines()
+    assert lines[2] == "| thd | at most -34 | dBc | -40 | -33 |  | extracted core | **unmet** |"
+    assert lines[3] == "| bandwidth | at least 20 | GHz | 21 |  |  | schematic | met |"
 
 
 def test_missing_and_garbled_values_fail(tmp_path):
     with pytest.raises(MeasurementError):
         read_values(tmp_path / "absent.csv")
     garbled = tmp_path / "garbled.csv"
-    garbled.write_text("row,where,value\nthd,typical,minus forty\n")
+    garbled.write_text("row,where,value,netlist\nthd,typical,minus forty,schematic\n")
     with pytest.raises(MeasurementError):
         read_values(garbled)
+    unnamed = tmp_path / "unnamed.csv"
+    unnamed.write_text("row,where,value,netlist\nthd,typical,-40,\n")
+    with pytest.raises(MeasurementError, match="no netlist"):
+        read_values(unnamed)
     headless = tmp_path / "headless.csv"
     headless.write_text("thd;typical;-40\n")
     with pytest.raises(MeasurementError):
         read_values(headless)
+
+
+def test_readme_table_is_replaced_between_the_markers():
+    text = f"intro\n{BEGIN}\nold table\n{END}\nafter\n"
+    assert replace_table(text, "new table") == f"intro\n{BEGIN}\nnew table\n{END}\nafter\n"
+    with pytest.raises(MeasurementError, match="markers"):
+        replace_table("no markers here", "new table")
+    with pytest.raises(MeasurementError, match="markers"):
+        replace_table(f"{END}\n{BEGIN}\n", "new table")
