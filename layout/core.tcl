@@ -7,12 +7,12 @@ set follower_inverter {
     load_res {w 4 l 1.04}
 }
 
-# per bit: mim side in um (both mims of the unit), switch width in um
+# per bit: mim side (both mims of the unit), switch width, leaker width (both leakers)
 # fixed: mim side of the unswitched part from b to h, or {} for none
 set cclk_bank {
-    units {{1.15 0.3} {1.63 0.6} {2.3 1.2} {3.25 2.4}}
-    fixed {}
-    leaker {w 0.3 l 6}
+    units {{1.25 0.3 0.3} {1.82 0.6 0.6} {2.63 1.2 1.2} {3.76 2.4 2.4}}
+    fixed 1.2
+    leaker_l 6
     switch_l 0.13
 }
 
@@ -253,9 +253,11 @@ proc draw_cclk_bank {sizes} {
     set pitch 9.5
     set widest 0
     set largest 0
+    set leaker_widest 0
     foreach unit $units {
-        set widest [max $widest [lindex $unit 1]]
         set largest [max $largest [lindex $unit 0]]
+        set widest [max $widest [lindex $unit 1]]
+        set leaker_widest [max $leaker_widest [lindex $unit 2]]
     }
     if {$fixed ne {}} { set largest [max $largest $fixed] }
     set reach [expr {$largest / 2.0 + 0.6}]
@@ -264,13 +266,14 @@ proc draw_cclk_bank {sizes} {
     set gate_y [expr {$widest / 2.0 + 0.4}]
     set gnd_y [expr {$gate_y + 1.3}]
     set vbn_y [expr {$gnd_y + 1.0}]
-    set upper_y [expr {$vbn_y + 2.0}]
+    # a leaker hangs w + 0.4 below its gate label, and its rows keep 1.3 um under that
+    set upper_y [expr {$vbn_y + $leaker_widest + 1.7}]
     set upper_stack [expr {$upper_y + 1.5}]
     set upper_mim [expr {$upper_stack + 0.2 + $reach}]
     set b_y [expr {$upper_stack + 0.2 + 2 * $reach + 1.5}]
     set trim_y [expr {$gate_y - $widest - 1.4}]
     set lower_y [expr {$trim_y - 3 * 0.7 - 1.2}]
-    set lower_stack [expr {$lower_y - 2.0}]
+    set lower_stack [expr {$lower_y - $leaker_widest - 1.7}]
     set lower_mim [expr {$lower_stack - 0.45 - 0.4 - $reach}]
     set h_y [expr {$lower_stack - 0.85 - 2 * $reach - 1.0}]
     set count [expr {[llength $units] + ($fixed ne {})}]
@@ -281,7 +284,8 @@ proc draw_cclk_bank {sizes} {
         set back [expr {$s < 0 ? "" : "sideways"}]
         set bit 0
         foreach unit $units {
-            lassign $unit side_um switch_w
+            lassign $unit side_um switch_w leaker_w
+            set leaker [list w $leaker_w l $leaker_l]
             set xc [expr {$s * ($bit + 0.5) * $pitch}]
             set name $side$bit
 
