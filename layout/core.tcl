@@ -430,10 +430,11 @@ proc draw_sef {sizes} {
 
 
         # vcc onto the hold follower collector, 8 mA peak over 5.5 um of Metal1 and Metal2
+        # the Metal2 starts 0.6 um up, clear of the h strap along the emitters
         lassign [npn_collector $hold_nx] c1 c2
-        rect metal1 [expr {$x1 - $hold_span}] $c1 [expr {$x1 + $hold_span}] [expr {$c1 + 1.1}]
-        via1 [expr {$x1 - $hold_span}] $c1 [expr {$x1 + $hold_span}] [expr {$c1 + 1.1}]
-        rect metal2 [expr {$x1 - $hold_span}] $c1 [expr {$x1 + $hold_span}] 8
+        rect metal1 [expr {$x1 - $hold_span}] $c1 [expr {$x1 + $hold_span}] [expr {$c1 + 1.7}]
+        via1 [expr {$x1 - $hold_span}] [expr {$c1 + 0.6}] [expr {$x1 + $hold_span}] [expr {$c1 + 1.7}]
+        rect metal2 [expr {$x1 - $hold_span}] [expr {$c1 + 0.6}] [expr {$x1 + $hold_span}] 8
 
         # b from the follower base down to the cascode collector, 4.5 mA of hold current
         # on 3 um of Metal1 and Metal2
@@ -447,21 +448,26 @@ proc draw_sef {sizes} {
         # the kit cell joins its emitters on Metal2 with its own Via1, so a second array
         # over them breaks V1.a and V1.b and is left out
         # h from the follower emitters across to the track collector, 4.5 mA in track
-        # on 1.55 um of Metal2 and Metal3, then up to the damping resistor on Metal3
+        # on 1.55 um of Metal2 and Metal3
         set channel [expr {$s * 12}]
         set reach [expr {$hold_span - 0.575}]
         set over [expr {$x2 + $s * $switch_span}]
         lassign [npn_collector $switch_nx] d1 d2
+        set strap [expr {$d1 + 1.55}]
         rect metal1 [expr {$x2 - $switch_span}] $d1 [expr {$x2 + $switch_span}] [expr {$d1 + 1.1}]
         via1 [expr {$x2 - $switch_span}] $d1 [expr {$x2 + $switch_span}] [expr {$d1 + 1.1}]
         foreach metal {metal2 metal3} {
             rect $metal [expr {$x1 - $s * $reach}] $e1 [expr {$channel + $s * 1}] $e2
             rect $metal [expr {$channel - $s * 1}] $e1 [expr {$channel + $s * 1}] $d1
-            rect $metal [expr {$channel - $s * 1}] $d1 $over 3.0
+            rect $metal [expr {$channel - $s * 1}] $d1 $over $strap
         }
         via2 [expr {$x1 - 1.4}] [expr {$e1 + 0.005}] [expr {$x1 + 1.4}] [expr {$e2 - 0.005}]
-        via2 [expr {$x2 - 1.4}] $d1 [expr {$x2 + 1.4}] 2.96
-        rect metal3 [expr {$channel - $s * 1}] 3.0 [expr {$channel + $s * 1}] 10.3
+        via2 [expr {$x2 - 1.4}] $d1 [expr {$x2 + 1.4}] [expr {$strap - 0.04}]
+
+        # riser to the damping resistor, which carries only the hold capacitor's charging
+        # current: 1 um of Metal4, two layers clear of the vcc rail it crosses
+        via via3 metal3 metal4 [expr {$channel - 0.5}] $d1 [expr {$channel + 0.5}] $strap
+        rect metal4 [expr {$channel - 0.5}] $d1 [expr {$channel + 0.5}] 10.3
         label_port $h metal2 $channel 0
 
         # y from the cascode emitters to the hold collector and the standing resistor,
@@ -588,6 +594,7 @@ proc draw_sef {sizes} {
         set channel [expr {$s * 12}]
         rect metal2 [expr {$channel - 1}] [expr {$low - 0.2}] [expr {$channel + 1}] [expr {$low + 0.2}]
         via2 [expr {$channel - 1}] [expr {$low - 0.185}] [expr {$channel + 1}] [expr {$low + 0.185}]
+        via via3 metal3 metal4 [expr {$channel - 1}] [expr {$low - 0.185}] [expr {$channel + 1}] [expr {$low + 0.185}]
 
         set xh [expr {$s * 5.2}]
         set half [expr {$hold_cap / 2 + 0.6}]
