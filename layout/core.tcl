@@ -453,21 +453,24 @@ proc draw_sef {sizes} {
         set reach [expr {$hold_span - 0.575}]
         set over [expr {$x2 + $s * $switch_span}]
         lassign [npn_collector $switch_nx] d1 d2
-        set strap [expr {$d1 + 1.55}]
-        rect metal1 [expr {$x2 - $switch_span}] $d1 [expr {$x2 + $switch_span}] [expr {$d1 + 1.1}]
-        via1 [expr {$x2 - $switch_span}] $d1 [expr {$x2 + $switch_span}] [expr {$d1 + 1.1}]
+        # the strap over the track collector is lifted 0.45 um off the kit cell's emitter
+        # Metal2 (e), and Metal1 carries the collector current up to it
+        set lift [expr {$d1 + 0.45}]
+        set strap [expr {$lift + 1.55}]
+        rect metal1 [expr {$x2 - $switch_span}] $d1 [expr {$x2 + $switch_span}] [expr {$lift + 1.1}]
+        via1 [expr {$x2 - $switch_span}] $lift [expr {$x2 + $switch_span}] [expr {$lift + 1.1}]
         foreach metal {metal2 metal3} {
             rect $metal [expr {$x1 - $s * $reach}] $e1 [expr {$channel + $s * 1}] $e2
-            rect $metal [expr {$channel - $s * 1}] $e1 [expr {$channel + $s * 1}] $d1
-            rect $metal [expr {$channel - $s * 1}] $d1 $over $strap
+            rect $metal [expr {$channel - $s * 1}] $e1 [expr {$channel + $s * 1}] $lift
+            rect $metal [expr {$channel - $s * 1}] $lift $over $strap
         }
         via2 [expr {$x1 - 1.4}] [expr {$e1 + 0.005}] [expr {$x1 + 1.4}] [expr {$e2 - 0.005}]
-        via2 [expr {$x2 - 1.4}] $d1 [expr {$x2 + 1.4}] [expr {$strap - 0.04}]
+        via2 [expr {$x2 - 1.4}] $lift [expr {$x2 + 1.4}] [expr {$strap - 0.04}]
 
         # riser to the damping resistor, which carries only the hold capacitor's charging
         # current: 1 um of Metal4, two layers clear of the vcc rail it crosses
-        via via3 metal3 metal4 [expr {$channel - 0.5}] $d1 [expr {$channel + 0.5}] $strap
-        rect metal4 [expr {$channel - 0.5}] $d1 [expr {$channel + 0.5}] 10.3
+        via via3 metal3 metal4 [expr {$channel - 0.5}] $lift [expr {$channel + 0.5}] $strap
+        rect metal4 [expr {$channel - 0.5}] $lift [expr {$channel + 0.5}] 10.3
         label_port $h metal2 $channel 0
 
         # y from the cascode emitters to the hold collector and the standing resistor,
