@@ -266,7 +266,8 @@ proc draw_cclk_bank {sizes} {
     set gate_y [expr {$widest / 2.0 + 0.4}]
     set gnd_y [expr {$gate_y + 1.3}]
     set vbn_y [expr {$gnd_y + 1.0}]
-    # a leaker hangs w + 0.4 below its gate label, and its rows keep 1.3 um under that
+    # a leaker hangs w + 0.4 below its gate label, and the vbn line and the lower stack
+    # sit 1.3 um under it
     set upper_y [expr {$vbn_y + $leaker_widest + 1.7}]
     set upper_stack [expr {$upper_y + 1.5}]
     set upper_mim [expr {$upper_stack + 0.2 + $reach}]
@@ -467,8 +468,8 @@ proc draw_sef {sizes} {
         via2 [expr {$x1 - 1.4}] [expr {$e1 + 0.005}] [expr {$x1 + 1.4}] [expr {$e2 - 0.005}]
         via2 [expr {$x2 - 1.4}] $lift [expr {$x2 + 1.4}] [expr {$strap - 0.04}]
 
-        # riser to the damping resistor, which carries only the hold capacitor's charging
-        # current: 1 um of Metal4, two layers clear of the vcc rail it crosses
+        # riser to the damping resistor on 1 um of Metal4, because it carries only the hold
+        # capacitor's charging current and Metal4 keeps it two layers clear of the vcc rail
         via via3 metal3 metal4 [expr {$channel - 0.5}] $lift [expr {$channel + 0.5}] $strap
         rect metal4 [expr {$channel - 0.5}] $lift [expr {$channel + 0.5}] 10.3
         label_port $h metal2 $channel 0
