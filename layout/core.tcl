@@ -7,12 +7,12 @@ set follower_inverter {
     load_res {w 4 l 1.04}
 }
 
-# per bit: mim side in um (both mims of the unit), switch width in um
+# per bit: mim side (both mims of the unit), switch width, leaker width (both leakers)
 # fixed: mim side of the unswitched part from b to h, or {} for none
 set cclk_bank {
-    units {{1.15 0.3} {1.63 0.6} {2.3 1.2} {3.25 2.4}}
-    fixed {}
-    leaker {w 0.3 l 6}
+    units {{1.25 0.3 0.3} {1.82 0.6 0.6} {2.63 1.2 1.2} {3.76 2.4 2.4}}
+    fixed 1.2
+    leaker_l 6
     switch_l 0.13
 }
 
@@ -253,9 +253,11 @@ proc draw_cclk_bank {sizes} {
     set pitch 9.5
     set widest 0
     set largest 0
+    set leaker_widest 0
     foreach unit $units {
-        set widest [max $widest [lindex $unit 1]]
         set largest [max $largest [lindex $unit 0]]
+        set widest [max $widest [lindex $unit 1]]
+        set leaker_widest [max $leaker_widest [lindex $unit 2]]
     }
     if {$fixed ne {}} { set largest [max $largest $fixed] }
     set reach [expr {$largest / 2.0 + 0.6}]
@@ -264,13 +266,15 @@ proc draw_cclk_bank {sizes} {
     set gate_y [expr {$widest / 2.0 + 0.4}]
     set gnd_y [expr {$gate_y + 1.3}]
     set vbn_y [expr {$gnd_y + 1.0}]
-    set upper_y [expr {$vbn_y + 2.0}]
+    # a leaker hangs w + 0.4 below its gate label, and the vbn line and the lower stack
+    # sit 1.3 um under it
+    set upper_y [expr {$vbn_y + $leaker_widest + 1.7}]
     set upper_stack [expr {$upper_y + 1.5}]
     set upper_mim [expr {$upper_stack + 0.2 + $reach}]
     set b_y [expr {$upper_stack + 0.2 + 2 * $reach + 1.5}]
     set trim_y [expr {$gate_y - $widest - 1.4}]
     set lower_y [expr {$trim_y - 3 * 0.7 - 1.2}]
-    set lower_stack [expr {$lower_y - 2.0}]
+    set lower_stack [expr {$lower_y - $leaker_widest - 1.7}]
     set lower_mim [expr {$lower_stack - 0.45 - 0.4 - $reach}]
     set h_y [expr {$lower_stack - 0.85 - 2 * $reach - 1.0}]
     set count [expr {[llength $units] + ($fixed ne {})}]
@@ -281,7 +285,8 @@ proc draw_cclk_bank {sizes} {
         set back [expr {$s < 0 ? "" : "sideways"}]
         set bit 0
         foreach unit $units {
-            lassign $unit side_um switch_w
+            lassign $unit side_um switch_w leaker_w
+            set leaker [list w $leaker_w l $leaker_l]
             set xc [expr {$s * ($bit + 0.5) * $pitch}]
             set name $side$bit
 
@@ -426,10 +431,11 @@ proc draw_sef {sizes} {
 
 
         # vcc onto the hold follower collector, 8 mA peak over 5.5 um of Metal1 and Metal2
+        # the Metal2 starts 0.6 um up, clear of the h strap along the emitters
         lassign [npn_collector $hold_nx] c1 c2
-        rect metal1 [expr {$x1 - $hold_span}] $c1 [expr {$x1 + $hold_span}] [expr {$c1 + 1.1}]
-        via1 [expr {$x1 - $hold_span}] $c1 [expr {$x1 + $hold_span}] [expr {$c1 + 1.1}]
-        rect metal2 [expr {$x1 - $hold_span}] $c1 [expr {$x1 + $hold_span}] 8
+        rect metal1 [expr {$x1 - $hold_span}] $c1 [expr {$x1 + $hold_span}] [expr {$c1 + 1.7}]
+        via1 [expr {$x1 - $hold_span}] [expr {$c1 + 0.6}] [expr {$x1 + $hold_span}] [expr {$c1 + 1.7}]
+        rect metal2 [expr {$x1 - $hold_span}] [expr {$c1 + 0.6}] [expr {$x1 + $hold_span}] 8
 
         # b from the follower base down to the cascode collector, 4.5 mA of hold current
         # on 3 um of Metal1 and Metal2
@@ -443,21 +449,29 @@ proc draw_sef {sizes} {
         # the kit cell joins its emitters on Metal2 with its own Via1, so a second array
         # over them breaks V1.a and V1.b and is left out
         # h from the follower emitters across to the track collector, 4.5 mA in track
-        # on 1.55 um of Metal2 and Metal3, then up to the damping resistor on Metal3
+        # on 1.55 um of Metal2 and Metal3
         set channel [expr {$s * 12}]
         set reach [expr {$hold_span - 0.575}]
         set over [expr {$x2 + $s * $switch_span}]
         lassign [npn_collector $switch_nx] d1 d2
-        rect metal1 [expr {$x2 - $switch_span}] $d1 [expr {$x2 + $switch_span}] [expr {$d1 + 1.1}]
-        via1 [expr {$x2 - $switch_span}] $d1 [expr {$x2 + $switch_span}] [expr {$d1 + 1.1}]
+        # the strap over the track collector is lifted 0.45 um off the kit cell's emitter
+        # Metal2 (e), and Metal1 carries the collector current up to it
+        set lift [expr {$d1 + 0.45}]
+        set strap [expr {$lift + 1.55}]
+        rect metal1 [expr {$x2 - $switch_span}] $d1 [expr {$x2 + $switch_span}] [expr {$lift + 1.1}]
+        via1 [expr {$x2 - $switch_span}] $lift [expr {$x2 + $switch_span}] [expr {$lift + 1.1}]
         foreach metal {metal2 metal3} {
             rect $metal [expr {$x1 - $s * $reach}] $e1 [expr {$channel + $s * 1}] $e2
-            rect $metal [expr {$channel - $s * 1}] $e1 [expr {$channel + $s * 1}] $d1
-            rect $metal [expr {$channel - $s * 1}] $d1 $over 3.0
+            rect $metal [expr {$channel - $s * 1}] $e1 [expr {$channel + $s * 1}] $lift
+            rect $metal [expr {$channel - $s * 1}] $lift $over $strap
         }
         via2 [expr {$x1 - 1.4}] [expr {$e1 + 0.005}] [expr {$x1 + 1.4}] [expr {$e2 - 0.005}]
-        via2 [expr {$x2 - 1.4}] $d1 [expr {$x2 + 1.4}] 2.96
-        rect metal3 [expr {$channel - $s * 1}] 3.0 [expr {$channel + $s * 1}] 10.3
+        via2 [expr {$x2 - 1.4}] $lift [expr {$x2 + 1.4}] [expr {$strap - 0.04}]
+
+        # riser to the damping resistor on 1 um of Metal4, because it carries only the hold
+        # capacitor's charging current and Metal4 keeps it two layers clear of the vcc rail
+        via via3 metal3 metal4 [expr {$channel - 0.5}] $lift [expr {$channel + 0.5}] $strap
+        rect metal4 [expr {$channel - 0.5}] $lift [expr {$channel + 0.5}] 10.3
         label_port $h metal2 $channel 0
 
         # y from the cascode emitters to the hold collector and the standing resistor,
@@ -584,6 +598,7 @@ proc draw_sef {sizes} {
         set channel [expr {$s * 12}]
         rect metal2 [expr {$channel - 1}] [expr {$low - 0.2}] [expr {$channel + 1}] [expr {$low + 0.2}]
         via2 [expr {$channel - 1}] [expr {$low - 0.185}] [expr {$channel + 1}] [expr {$low + 0.185}]
+        via via3 metal3 metal4 [expr {$channel - 1}] [expr {$low - 0.185}] [expr {$channel + 1}] [expr {$low + 0.185}]
 
         set xh [expr {$s * 5.2}]
         set half [expr {$hold_cap / 2 + 0.6}]
