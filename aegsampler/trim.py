@@ -87,19 +87,26 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
+def production_trim(env):
+    """Run the 16 codes at the trim conditions and return the code with the least feedthrough."""
+    folder = Path(env["SIGNOFF_DIR"])
+    header = Path(env["SIGNOFF_HEADER"]).read_text()
+    trim_header = header_at(header, env["SIGNOFF_TRIM_TEMP"], env["SIGNOFF_TRIM_VDD"])
+    runs = [(code, TRIM_HOLDS, f"trim_{code_name(code)}.dat") for code in range(16)]
+    run_ngspice(folder, "trim.sp", deck(trim_header, env["SIGNOFF_NETLIST"], runs))
+    figures = [measure_run(folder / name, TRIM_HOLDS)["feedthrough_db"] for _, _, name in runs]
+    code = measure.least_feedthrough(list(range(16)), figures)
+    for trial, figure in zip(range(16), figures):
+        print(f"trim {code_name(trial)}: feedthrough {figure:.2f} dB at the trim conditions")
+    return code
+
+
 def main():
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     header = Path(env["SIGNOFF_HEADER"]).read_text()
     netlist = env["SIGNOFF_NETLIST"]
-
-    trim_header = header_at(header, env["SIGNOFF_TRIM_TEMP"], env["SIGNOFF_TRIM_VDD"])
-    runs = [(code, TRIM_HOLDS, f"trim_{code_name(code)}.dat") for code in range(16)]
-    run_ngspice(folder, "trim.sp", deck(trim_header, netlist, runs))
-    figures = [measure_run(folder / name, TRIM_HOLDS)["feedthrough_db"] for _, _, name in runs]
-    code = measure.least_feedthrough(list(range(16)), figures)
-    for trial, figure in zip(range(16), figures):
-        print(f"trim {code_name(trial)}: feedthrough {figure:.2f} dB at the trim conditions")
+    code = production_trim(env)
 
     corner_runs = [(code, CORNER_HOLDS, "corner.dat"), (MID_SCALE, TRIM_HOLDS, "untrimmed.dat")]
     run_ngspice(folder, "corner.sp", deck(header, netlist, corner_runs))

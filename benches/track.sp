@@ -20,7 +20,7 @@ vkn kn 0 {0.8*vdd-0.4}
 rkp kp clkp 50
 rkn kn clkn 50
 
-* trim code, swept over all 16 codes for the bandwidth
+* trim code, set from trim_code in the control section
 .param b3=1 b2=0 b1=0 b0=0
 vt3 trim3 0 {b3*vddl}
 vt2 trim2 0 {b2*vddl}
@@ -37,7 +37,10 @@ xdut inp inn clkp clkn outp outn iref trim3 trim2 trim1 trim0 vcc 0 aegsampler
 .control
 set num_threads=1
 
-* least bandwidth over every code, because the row holds after trim
+* the production trim's code, written here by the track command before the run
+set trim_code = 8
+
+* least bandwidth over every code, printed beside the trimmed figure
 let least = 1e15
 let leastcode = -1
 foreach code 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0
@@ -62,21 +65,29 @@ foreach code 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0
   end
   destroy all
 end
-let bandwidth_ghz = least/1e9
+let bandwidth_all_codes_ghz = least/1e9
 echo "least bandwidth at code $&leastcode"
-print bandwidth_ghz
+print bandwidth_all_codes_ghz
 
-* mid-scale code for the gain, s11 and noise
-alterparam b3=1
-alterparam b2=0
-alterparam b1=0
-alterparam b0=0
+* trimmed code for the bandwidth, gain, s11 and noise
+let c = $trim_code
+let bit3 = floor(c/8)
+let bit2 = floor(c/4) - 2*bit3
+let bit1 = floor(c/2) - 4*bit3 - 2*bit2
+let bit0 = c - 8*bit3 - 4*bit2 - 2*bit1
+alterparam b3=$&bit3
+alterparam b2=$&bit2
+alterparam b1=$&bit1
+alterparam b0=$&bit0
 reset
 ac dec 40 100meg 100g
 let gain = (v(outp)-v(outn))/v(sp,sn)
 let gain_db = db(gain)
 meas ac gain_lf_db find gain_db at=1g
-print gain_lf_db
+let target = gain_lf_db - 3
+meas ac bandwidth_hz when gain_db=target fall=1
+let bandwidth_ghz = bandwidth_hz/1e9
+print gain_lf_db bandwidth_ghz
 
 let zin = v(inp,inn)/(-i(vin))
 let gamma = (zin-100)/(zin+100)

@@ -2,9 +2,9 @@
 set follower_inverter {
     pair_nx 2
     tail_nx 4
-    degeneration {w 2 l 0.55}
-    tail_res {w 2 l 1.49}
-    load_res {w 4 l 1.04}
+    degeneration {w 3 l 0.5}
+    tail_res {w 2 l 1.19}
+    load_res {w 4 l 0.80}
 }
 
 # per bit: mim side (both mims of the unit), switch width, leaker width (both leakers)
@@ -24,7 +24,7 @@ set sef {
     damping {w 40 l 0.5}
     standing {w 1 l 31}
     cascode_res {w 4 l 5.05}
-    hold_cap 7.2
+    hold_cap 6.5
     cascode_cap 26
     tail {w 5 l 1 nf 20 rows 9}
 }

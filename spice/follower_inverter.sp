@@ -1,25 +1,26 @@
 .subckt follower_inverter inp inn bp bn vbn vcc gnd
 
-* inverter pair, 1 mA per emitter, collectors straight on b
+* inverter pair, 1.25 mA per emitter, collectors straight on b
 * no cascode: with the hold current taken from b by the sampler's own cascode, the pair sees
 * about vbe + 0.2 V of vce in both phases, and a cascode on vcc would saturate in hold when hot
 * the device under inp drives bn, so bp is in phase with inp
 xqa bn inp ea gnd npn13G2 Nx=2
 xqb bp inn eb gnd npn13G2 Nx=2
 
-* degeneration, about 95 ohm between the emitters for 0 dB into rl
-xre ea eb gnd rppd w=2u l=0.55u b=0
+* degeneration, about 65 ohm between the emitters for 0 dB into rl
+xre ea eb gnd rppd w=3u l=0.5u b=0
 
-* tails, 2 mA per side, trimmed on vbn
+* tails, 2.5 mA per side, trimmed on vbn
 xta ea vbn ta gnd npn13G2 Nx=4
-xrta ta gnd gnd rppd w=2u l=1.49u b=0
+xrta ta gnd gnd rppd w=2u l=1.19u b=0
 xtb eb vbn tb gnd npn13G2 Nx=4
-xrtb tb gnd gnd rppd w=2u l=1.49u b=0
+xrtb tb gnd gnd rppd w=2u l=1.19u b=0
 
-* loads, 80 ohm: 2 mA of tail drops 0.16 V, three times the 50 mV peak swing, to leave
-* the pair room in hold, and 4.5 mA of i_t1 pulls b down a further 0.36 V
-* 80 rather than 100 ohm because the cclk bank counts twice at b in track
-xrla vcc bn gnd rppd w=4u l=1.04u b=0
-xrlb vcc bp gnd rppd w=4u l=1.04u b=0
+* loads, 65 ohm: 2.5 mA of tail drops 0.16 V, three times the 50 mV peak swing, to leave
+* the pair room in hold, and 4.5 mA of i_t1 pulls b down a further 0.29 V
+* 65 rather than 100 ohm because the cclk bank counts twice at b in track and the trimmed
+* code sits at the null; 0.29 V still leaves q1 cut off in hold at fast, 105 C
+xrla vcc bn gnd rppd w=4u l=0.80u b=0
+xrlb vcc bp gnd rppd w=4u l=0.80u b=0
 
 .ends follower_inverter

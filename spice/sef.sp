@@ -4,12 +4,13 @@
 xq1p vcc bp hp gnd npn13G2 Nx=3
 xq1n vcc bn hn gnd npn13G2 Nx=3
 
-* hold capacitors, 78 fF drawn for about 130 fF with the driver, switch and wire
+* hold capacitors, 63 fF drawn for about 130 fF with the driver, switch and about 21 fF of
+* drawn wire on h
 * the series rppd, about 4.5 ohm, damps the follower's inductive output against c_h
 xrdp hp hdp gnd rppd w=40u l=0.5u b=0
-xchp hdp gnd cap_cmim w=7.2u l=7.2u
+xchp hdp gnd cap_cmim w=6.5u l=6.5u
 xrdn hn hdn gnd rppd w=40u l=0.5u b=0
-xchn hdn gnd cap_cmim w=7.2u l=7.2u
+xchn hdn gnd cap_cmim w=6.5u l=6.5u
 
 * switch pairs, track device on h and hold device on the hold cascode
 xq4p hp ckt ep gnd npn13G2 Nx=4
@@ -32,7 +33,7 @@ xrsn yn gnd gnd rppd w=1u l=31u b=0
 xrhu vcc vhc gnd rppd w=4u l=5.05u b=0
 xchc vhc gnd cap_cmim w=26u l=26u
 
-* i_t1 = 4.5 mA per side, 45 units of the vgn line, 0.36 V across 80 ohm of rl
+* i_t1 = 4.5 mA per side, 45 units of the vgn line, 0.29 V across 65 ohm of rl
 xmtp ep vgn gnd gnd sg13_lv_nmos w=900u l=1u ng=180 ad=261p as=261p pd=1806u ps=1806u
 xmtn en vgn gnd gnd sg13_lv_nmos w=900u l=1u ng=180 ad=261p as=261p pd=1806u ps=1806u
 
