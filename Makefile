@@ -5,7 +5,7 @@ SIM := build/signoff/aegsampler.sim.sim/spec/sim/typical
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: sim test pytest signoff post trim corners crossed clean
+.PHONY: sim test pytest signoff post trim corners crossed levels clean
 
 $(VENV)/.installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -58,15 +58,19 @@ crossed: $(VENV)/.installed layout
 	rm -rf build/crossed && mkdir -p build/crossed
 	@for pair in $(CROSSED_BENCHES); do \
 		config=$${pair%%:*}; bench=$${pair#*:}; \
+		echo "$$bench at every crossing"; \
 		for crossing in $(CROSSINGS); do \
 			name=$${crossing%%:*}; rest=$${crossing#*:}; vdd=$${rest%%:*}; temp=$${rest#*:}; \
 			out=build/crossed/$$bench@$$name; \
-			echo "$$bench at $$name ($$vdd V, $$temp C)"; \
-			signoff sim crossed/$$config.toml $$bench --corner $$name --at vdd=$$vdd --at temp=$$temp \
-				--samples 0 --out $$out > $$out.log 2>&1; mv $$out.log $$out/sim.log 2>/dev/null || true; \
+			( signoff sim crossed/$$config.toml $$bench --corner $$name --at vdd=$$vdd --at temp=$$temp \
+				--samples 0 -j 1 --out $$out > $$out.log 2>&1; mv $$out.log $$out/sim.log 2>/dev/null ) & \
 		done; \
+		wait; \
 	done
 	python3 -m aegsampler.crossed build/crossed > doc/crossed_corners.md
+
+levels: $(VENV)/.installed layout
+	signoff sim crossed/aegsampler.toml levels --corner slow,typical,fast,slow_high_cold --samples 0
 
 clean:
 	rm -rf build

@@ -1,7 +1,157 @@
 # Design failures
 
-Each entry is a failure met while building the first transistor-level cut, with its cause and the fix.
-Figures are schematic figures from the bench and corner named.
+Each entry is a failure met while building the macro, with its cause and the fix. Figures are schematic
+figures from the bench and corner named unless an entry says they come from the extracted layout. The
+entries of the hold-path repair come first, then the layout, then those of the first transistor-level cut.
+
+## What moved with the supply (first cut)
+
+Before the hold path was changed, the whole circuit ran at 27 C with code 1000 on the slow and fast
+processes at 2.25, 2.5 and 2.75 V (a scratch deck that adds B, H and their common modes to the sim
+bench's saves, run with `signoff sim ... --corner slow,fast --at vdd=2.25,2.5,2.75 --at temp=27`). Each
+node's differential hold change was regressed on the input change between 60 % and 96 % of its hold.
+
+| process | vdd | B hold signal | H hold signal | output (old reads) |
+|---|---|---|---|---|
+| fast | 2.25 | -22.4 dB | -40.3 dB | -30.3 dB |
+| fast | 2.50 | -21.0 dB | -41.0 dB | -32.4 dB |
+| fast | 2.75 | -19.8 dB | -41.7 dB | -36.6 dB |
+| slow | 2.25 | -11.5 dB | -32.4 dB | -34.2 dB |
+| slow | 2.50 | -12.2 dB | -31.3 dB | -36.7 dB |
+| slow | 2.75 | -12.6 dB | -30.5 dB | -44.0 dB |
+
+H moved by 1.4 dB (fast) and 1.9 dB (slow) over the supply range while the output figure moved by 6 dB
+and 10 dB, and at the fast process the output read 10 dB above H. So the part that followed the supply lay
+between H and the output reads: the driver's short-channel lv tails carry more current as their drain
+voltage rises with vcc (3.3 mA at 0.15 V, 5.5 mA at 1.1 V), which changes how the output settles from the
+hold step, and the 60 % and 96 % reads took that settling, and the start of the next acquisition at 96 %,
+for feedthrough. B's hold signal 12 to 22 dB below the input change showed the inverter pair compressed in
+hold at both processes. Fixes: the hold current now bypasses the inverter (next entry), and the
+feedthrough reads moved to the hold's plateau with the settling fitted out by its shape (see the
+measurement entry below). After the hold-path repair alone, B's hold signal rose to -1.3 to -5.2 dB
+(inverter working in hold) while the old output reads still moved from -28 to -36 dB with the supply.
+
+## Inverter pair and its cascode saturated in hold
+
+In the first cut the 4 mA hold current was taken from X through the inverter's one-emitter cascode, so X
+fell about 0.3 V in hold and the inverter pair saturated. The stress bench's new rows read on that cut
+(schematic, `signoff sim signoff/aegsampler.toml stress --corner C` at vdd 2.25 and 2.75 by -40 and 105 C):
+
+| corner | vce_int_min_v (worst device) | ic_emitter_max_ma (worst device) |
+|---|---|---|
+| typical | -0.084 V at 105 C, 2.75 V (xfi.xcb) | 3.90 mA at -40 C, 2.75 V (xfi.xcb) |
+| slow | -0.073 V at -40 C, 2.75 V (xfi.xca) | 3.76 mA at -40 C, 2.75 V (xfi.xcb) |
+| fast | -0.107 V at 105 C, 2.75 V (xfi.xcb) | 4.02 mA at -40 C, 2.75 V (xfi.xcb) |
+
+Every worst device was the inverter cascode, with a 6.35 mA peak per emitter at fast, 105 C, 2.75 V. Fix:
+the inverter's collectors go straight to B (no cascode, no bleed), and the hold switch Q3 pulls its
+current from B through a cascode of its own (Q5, three emitters) whose base sits at a fixed offset below
+vcc on a MIM-bypassed node, with a small standing current from its emitter to gnd.
+
+## Chain bandwidth after the hold-path repair
+
+With RL = 100 ohm, the inverter straight on B and a two-emitter Q5, the track bench read 19.75 GHz at slow,
+105 C (code 1000). An ac scratch deck gave the cumulative -3 dB points 133 GHz at the TIA, 27.6 GHz at B,
+21.5 GHz at H and 19.75 GHz at the output; taking the Cclk bank out raised B to 41 GHz, and a one-emitter
+Q5 to 29.2 GHz. Fix: RL = 80 ohm with the hold current raised to keep the hold drop near 0.36 V
+(21.3 GHz there afterwards, code 1000).
+
+## Sample error at slow after the repair
+
+The sim bench read 0.67 LSB at slow (0.39 LSB at typical). The switch pair's shared emitter node dips by
+half the clock swing at each crossing, and recharging its capacitance drew peaks of 6.8 to 8 mA of the
+nominal 5 mA hold current out of B, so B fell 0.6 V in hold and had not recovered at the end of track; H
+dipped and the driver's tails dropped to 0.04 V at slow. Three changes were tried in separate copies
+(sim bench at slow and typical): a smaller clock swing, 0.32 V (0.42 LSB), a 2 mA inverter tail (0.51 LSB),
+shorter hold-current tails (0.49 LSB). Fix: 0.25 V of clock swing at the switch pairs, 4.5 mA of hold
+current and 2 mA inverter tails together: 0.26 LSB at slow, 0.22 LSB at typical.
+
+## Hold cascode and hold switch saturating (vce_int_min)
+
+The hold cascode Q5 and the hold switch Q3 share what is left between B in hold and the switch emitters,
+about 2 VBE - 0.6 V, and both carry the peaks of the hold current. Attempts, each on the stress bench at
+three corners by vdd 2.25 and 2.75 by -40 and 105 C:
+
+1. Q5 with three emitters, base 0.3 V below vcc from a divider: 0.119 V at fast, 105 C, 2.75 V (Q5).
+2. Base 0.4 V below vcc: 0.142 V there (Q3, because the divider's drop grows with the supply).
+3. Shorter lv tails (l = 0.5 um) for less capacitance on the switch emitters: 0.131 V (Q3).
+4. Q3 with six emitters and Q5 with four: 0.093 V (the inverter, because the larger devices deepened B's
+   hold dip).
+5. 4.5 mA of hold current, a 0.25 V clock swing and 2 mA inverter tails with the divider at 0.4 V:
+   0.168 V (Q3 at 2.75 V).
+6. The cascode base at a fixed offset below vcc, set by 1 mA of the mirror bank's sink through a
+   resistor, 0.36 V: 0.190 V at slow, 105 C, 2.75 V (Q3); 0.33 V: 0.213 V at fast, 105 C, 2.75 V (Q5),
+   met at every point. ic_emitter_max reads 1.49 mA at most.
+
+## Feedthrough measured without the settling residual
+
+The first cut read feedthrough from two reads a hold, at 60 % and 96 % of the window, so the driver's
+settling from the hold step and, at 96 %, the start of the next acquisition were read as coupling: an
+ideal sampler behind two 3 ps poles read -38.3 dB. The first replacement fitted 23 reads from 30 % to 96 %
+with a settling tail (a + b t) exp(-t/T) per hold, and an in-phase and a quadrature coupling term. It
+passed every synthetic case but read -16.9 dB on the sim bench's typical record, where the two-read
+figure had been -39.4 dB: the quadrature term took up every output change that follows the held value
+(a slow tail or the next acquisition), which a single tone cannot tell from a delayed coupling. A fit
+with a growing onset term over the same span was no better. On the circuit the output settles in the
+first 40 % of the hold and the next acquisition shows from about 65 %, so the fit now uses 15 reads from
+30 % to 65 %, the in-phase coupling only, delayed by 0 to 6 ps, and settling time constants up to 4 ps.
+The ideal sampler behind two 3 ps poles now reads -63 dB and a planted -30 dB reads -29.9 and -30.3 dB.
+Couplings delayed by 10 to 20 ps read 2.8 dB low to 1.3 dB high and stay listed misses of
+tests/test_measure.py, as does a 40 ps tail, which is no longer refused.
+
+At slow, 105 C, 2.75 V the output still settles with a time constant above 4 ps through the fitted span,
+and the fit reads -24.1 dB for the trimmed code (and about -24 dB at every code). The output change
+regressed on the input change from the middle of that hold onwards gives 0.014 to 0.030 (-37 to -31 dB),
+and a two-read figure at 45 % and 70 % gives -32.3 dB. That grid point stays in signoff/pending.
+
+## Cclk bank steps not binary, and the null off centre
+
+The first bank's bits read 0.36, 0.97, 2.4 and 5.5 fF of coupling at typical (extracted, block bench),
+because the hv leakers' gates load every midpoint by a fixed amount while the MIMs grow, and after the
+hold-path repair the typical null sat at code 1100. Fix: every part of a unit scales with its bit (MIM
+area, switch width and leaker width double, the MIM sides trimmed for the fringe: 0.537, 1.013, 1.944 and
+3.805 fF for 1.25 to 3.54 um before the trim), and a fixed MIM from the opposite B to H sets the centre.
+A 1.4 um fixed MIM put the typical null at 0110 and a 1.57 um one at about 0101 (slow 0110, fast 0100),
+the wrong way, and 1.2 um puts typical and slow at 1000 and fast at 0111 (trimmed bench at 27 C, 2.5 V).
+
+## Layout traps
+
+Each was met while drawing the core with `layout/core.tcl` and fixed there; `signoff run` of each block's
+configuration now ends SIGNOFF PASS.
+
+- Magic's cap_cmim generator raises a MIM under 2 um to 2 um unless wmin and lmin are given (1.14 um),
+  and its 0.2 um cap_surround leaves MIMs under 1.54 um without a Vmim, so the top plate is open. Every
+  MIM is drawn with cap_surround 0.
+- Magic's rppd generator will not draw a body shorter than 0.5 um. The inverter's degeneration is 3 um
+  wide and 0.5 um long for the 0.17 squares it needs.
+- Wiring to the centre of a `findlabel` box put shapes 2.5 nm off grid (M1.b notches); the lower-left
+  corner is used.
+- Magic's via cuts sit 5 nm inside the painted area, which fails V1.c and V1.c1 at strap ends: both
+  metals run 0.06 um beyond the cuts, and arrays keep to three rows (V1.b1).
+- rppd poly and SalBlock must stay 0.9 um from an npn (npnG2.d1, d2).
+- `save` of a .mag renames the cell to its path, which then becomes the GDS cell name; no .mag is saved.
+- The kit's npn PCells need both `python/` and `pycell4klayout-api/source/python` on the path when run
+  alone, and each is made static and renamed by Nx.
+- A Metal1 tap on part of the kit npn's base strip left the base open in Magic's extraction; the whole
+  strip is covered. The kit cell already joins its emitters on Metal2, and an extra via1 array there broke
+  V1.a and V1.b.
+- The rppd generator places a resistor by its top terminal, so positions are computed from l + 0.56 um.
+- The folded hold-current tails left their middle rows more than 20 um from a substrate tie (LU.b); tie
+  strips run between the rows. Every gate pad of a multi-finger nMOS must reach the gate bus, or one
+  finger floats.
+- The hv leaker PCell grows by w + 0.4 um below its gate label, so the vbn line sits 1.3 um below the
+  tallest leaker.
+- Any line added inside the Cclk drawing procedure above the side loop moves the planted layout fault's
+  hunk; the patch is regenerated with `diff -u` after such an edit.
+- Magic's hierarchical extraction leaves the capacitance inside kit cells out of the top-level figures;
+  wire capacitance is compared on the flat extraction that signoff writes.
+
+The drawn hold node H carries about 21 fF of wire per side (sef's flat extraction), 12 fF of it inside
+the 40 x 0.5 um damping resistor's own terminals. The drawn hold capacitor went from 78 to 63 fF so that
+H's total stays near 130 fF.
+
+# First transistor-level cut
+
 
 ## Mirror bank held a state with every current at zero
 
@@ -135,11 +285,9 @@ drawn as lv, fails lv_max at 1.77 to 1.86 V.
 
 The clock lines are high for 52.6 % of the period at typical and 53.8 % at slow, against 50 +- 2 %. The
 limiting pair's common emitter moves at twice the clock frequency and lowers the low level near each input
-peak. Not fixed in this cut; no row reads it directly.
+peak. Not fixed in the first cut; no row reads it directly, and it was not measured again after the clock
+swing changed to 0.25 V.
 
 ## CPU time
 
-The last signoff run of signoff/aegsampler.toml (every row, both planted faults) took 5 min 34 s of wall
-time and 33 min 4 s of CPU on 8 cores, from its own log. A sim bench run takes about 22 s of CPU and a
-trimmed run about 3.2 min of CPU (22 min 27 s for seven trimmed runs at fast), within the 2 and 5 minute
-budgets.
+CPU_PLACEHOLDER
