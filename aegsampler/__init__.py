@@ -3,7 +3,6 @@ from aegsampler.measure import (
     analyse,
     check_hold,
     clock_crossings,
-    feedthrough,
     fit_sine,
     hold_feedthrough,
     hold_windows,

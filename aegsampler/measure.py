@@ -24,12 +24,9 @@ ONSET_LOW = 0.1
 ONSET_HIGH = 0.3
 LONGEST_DELAY = 0.4
 
-HOLD_READS = tuple(0.30 + 0.025 * index for index in range(15))
-FEWEST_READS = 6
+HOLD_READS = tuple(0.50 + 0.05 * index for index in range(7))
+FEWEST_READS = 3
 FEWEST_HOLDS = 4
-TIME_CONSTANTS = tuple(np.geomspace(0.2e-12, 4e-12, 60))
-COUPLING_DELAYS = tuple(index * 1e-12 for index in range(7))
-LEAST_COUPLING_SHARE = 0.03
 
 
 class MeasurementError(Exception):
@@ -372,122 +369,38 @@ def thd_dbc(samples, cycles, harmonics=range(2, 10)):
     return 10 * math.log10(distortion / fundamental)
 
 
-def feedthrough(out_first, out_last, in_first, in_last):
-    """Hold feedthrough in dB and its sign.
+def hold_feedthrough(out_reads, in_reads):
+    """Hold feedthrough from several reads a hold over the hold's plateau.
 
-    The slope is the least-squares fit through the origin of the output change
-    across each hold on the input change over the same instants at the pins.
+    Row k of each array holds the reads of hold k, in time order; in_reads is the
+    input at the pins at the same instants less the clock-to-output delay. The
+    output's change since the first read is regressed on the input's change since
+    the first read, over every later read of every hold at once, after the mean
+    change of each read instant over all holds (the waveform common to every hold)
+    is taken out. Returns (level in dB, sign).
     """
-    arrays = [np.asarray(values, dtype=float) for values in (out_first, out_last, in_first, in_last)]
-    if len({values.shape for values in arrays}) != 1 or arrays[0].ndim != 1:
+    arrays = [np.asarray(values, dtype=float) for values in (out_reads, in_reads)]
+    if arrays[0].shape != arrays[1].shape or arrays[0].ndim != 2:
         raise MeasurementError("feedthrough reads differ in shape")
-    if arrays[0].size < 2:
-        raise MeasurementError(f"feedthrough needs at least 2 holds, got {arrays[0].size}")
+    holds, reads = arrays[0].shape
+    if reads < FEWEST_READS:
+        raise MeasurementError(f"feedthrough needs at least {FEWEST_READS} reads a hold, got {reads}")
+    if holds < FEWEST_HOLDS:
+        raise MeasurementError(f"feedthrough needs at least {FEWEST_HOLDS} holds, got {holds}")
     if not all(np.all(np.isfinite(values)) for values in arrays):
         raise MeasurementError("feedthrough reads hold NaN or inf")
-    out_change = arrays[1] - arrays[0]
-    in_change = arrays[3] - arrays[2]
-    weight = np.dot(in_change, in_change)
-    if weight <= 0:
-        raise MeasurementError("the input does not change across any hold")
-    slope = np.dot(in_change, out_change) / weight
+    changes = []
+    for values in arrays:
+        change = values[:, 1:] - values[:, :1]
+        changes.append((change - change.mean(axis=0)).ravel())
+    out_change, in_change = changes
+    weight = float(in_change @ in_change)
+    if not weight > 0:
+        raise MeasurementError("the input does not change within the holds")
+    slope = float(in_change @ out_change) / weight
     if slope == 0:
         raise MeasurementError("the output does not follow the input in hold at all")
     return 20 * math.log10(abs(slope)), 1 if slope > 0 else -1
-
-
-def _settling_projection(elapsed, time_constant):
-    decay = np.exp(-elapsed / time_constant)
-    basis = np.column_stack([np.ones_like(elapsed), decay, elapsed / time_constant * decay])
-    vectors, values, _ = np.linalg.svd(basis, full_matrices=False)
-    vectors = vectors[:, values > values[0] * 1e-9]
-    return np.eye(elapsed.size) - vectors @ vectors.T
-
-
-def hold_feedthrough(instants, out_reads, in_reads, time_constants=TIME_CONSTANTS):
-    """Hold feedthrough with the output's settling taken out by its shape in time.
-
-    Row k of each array holds the reads of hold k at the given instants (seconds
-    from the window start). in_reads is the input at the pins, or a mapping from a
-    coupling delay in seconds to the input read that much earlier. Returns a dict
-    of level_db, sign, time_constant_ps and delay_ps.
-
-    Only the coupling in phase with the (delayed) input change is fitted, because a
-    term in quadrature cannot be told from a settling tail or droop that follows
-    the held value. A coupling delayed by more than the longest delay offered reads
-    low by the cosine of the excess phase.
-    """
-    instants = np.asarray(instants, dtype=float)
-    if not isinstance(in_reads, dict):
-        in_reads = {0.0: in_reads}
-    if not in_reads:
-        raise MeasurementError("no input reads for the feedthrough fit")
-    output = np.asarray(out_reads, dtype=float)
-    inputs = {float(delay): np.asarray(values, dtype=float) for delay, values in in_reads.items()}
-    if instants.ndim != 1 or instants.size < FEWEST_READS:
-        raise MeasurementError(
-            f"feedthrough needs at least {FEWEST_READS} reads a hold, got {instants.size}")
-    if not np.all(np.diff(instants) > 0):
-        raise MeasurementError("feedthrough read instants do not increase")
-    for values in [output, *inputs.values()]:
-        if values.ndim != 2 or values.shape[1] != instants.size:
-            raise MeasurementError(
-                f"feedthrough reads of shape {values.shape} for {instants.size} instants a hold")
-        if values.shape != output.shape:
-            raise MeasurementError("feedthrough reads differ in shape")
-    holds = output.shape[0]
-    if holds < FEWEST_HOLDS:
-        raise MeasurementError(f"feedthrough needs at least {FEWEST_HOLDS} holds, got {holds}")
-    if not all(np.all(np.isfinite(values)) for values in [instants, output, *inputs.values()]):
-        raise MeasurementError("feedthrough reads hold NaN or inf")
-    time_constants = [float(value) for value in time_constants]
-    if not time_constants or not all(value > 0 for value in time_constants):
-        raise MeasurementError("no settling time constants to scan")
-
-    # held value per hold and the waveform common to all holds
-    def centred(values, projection=None):
-        if projection is None:
-            values = values - values.mean(axis=1, keepdims=True)
-        else:
-            values = values @ projection
-        return (values - values.mean(axis=0)).ravel()
-
-    sizes = {delay: float(np.linalg.norm(centred(values))) for delay, values in inputs.items()}
-    if not all(size > 0 for size in sizes.values()):
-        raise MeasurementError(
-            "the input does not change within the holds (input constant or reads coincide)")
-
-    # settling time constant and coupling delay scan
-    elapsed = instants - instants[0]
-    best = None
-    for time_constant in time_constants:
-        projection = _settling_projection(elapsed, time_constant)
-        target = centred(output, projection)
-        for delay, values in inputs.items():
-            design = centred(values, projection)
-            weight = float(design @ design)
-            if not weight > 0:
-                continue
-            slope = float(design @ target) / weight
-            residual = target - slope * design
-            score = float(residual @ residual)
-            if best is None or score < best[0]:
-                best = (score, time_constant, delay, slope, math.sqrt(weight) / sizes[delay])
-    if best is None:
-        raise MeasurementError("the feedthrough fit is singular at every settling time constant")
-    _, time_constant, delay, slope, share = best
-    if share < LEAST_COUPLING_SHARE:
-        raise MeasurementError(
-            f"only {share:.3g} of the coupling's shape is left beside a settling time constant "
-            f"of {time_constant * 1e12:.3g} ps, so settling cannot be told from coupling")
-    if slope == 0:
-        raise MeasurementError("the output does not follow the input in hold at all")
-    return {
-        "level_db": 20 * math.log10(abs(slope)),
-        "sign": 1 if slope > 0 else -1,
-        "time_constant_ps": time_constant * 1e12,
-        "delay_ps": delay * 1e12,
-    }
 
 
 def fit_sine(times, values, frequency):
@@ -590,13 +503,10 @@ def analyse(t, clock, out, inp, period, frequency, holds=HOLDS, thd=None, source
     thd=True makes that a requirement; thd=False leaves THD out. Errors are
     prefixed with source (the waveform file) when it is given.
 
-    Feedthrough is fitted to 15 reads a hold from 30 % to 65 % of the window.
-    Each hold has its own held value and settling tail (a + b t) exp(-t / T), all
-    holds share one waveform, and the coupling is the input's change at the pins,
-    up to 6 ps late; T (up to 4 ps) and the delay are scanned for the least
-    residual. The span ends at 65 % because the next acquisition already shows at
-    the circuit's output beyond it. A settling tail slower than 4 ps is read in
-    part as coupling.
+    Feedthrough is the regression of the output's change since 50 % of the window on
+    the input's change, over seven reads from 50 % to 80 %: the circuit's output has
+    settled from the hold step by then and the next acquisition has not started.
+    Settling that outlasts 50 % is read as coupling.
     """
     try:
         return _analyse(t, clock, out, inp, period, frequency, holds, thd)
@@ -619,9 +529,7 @@ def _analyse(t, clock, out, inp, period, frequency, holds, thd):
     out_first = read_at(t, out, windows, READ_FIRST)
     out_last = read_at(t, out, windows, READ_LAST)
 
-    # reads for the feedthrough fit
-    if not frequency > 0:
-        raise MeasurementError(f"input frequency {frequency} is not positive")
+    # reads over the hold's plateau
     spacing = (HOLD_READS[1] - HOLD_READS[0]) * 0.5 * period
     span = (t >= windows[0, 0]) & (t <= windows[-1, 1])
     coarsest = float(np.max(np.diff(t[span]))) if np.count_nonzero(span) > 1 else math.inf
@@ -630,16 +538,13 @@ def _analyse(t, clock, out, inp, period, frequency, holds, thd):
             f"the record's time step reaches {coarsest * 1e12:.3g} ps in the holds, coarser "
             f"than the {spacing * 1e12:.3g} ps between feedthrough reads")
     out_reads = np.column_stack([read_at(t, out, windows, share) for share in HOLD_READS])
-    in_reads = {delay: np.column_stack([read_at(t, inp, pins - delay, share)
-                                        for share in HOLD_READS])
-                for delay in COUPLING_DELAYS}
-    instants = np.asarray(HOLD_READS) * 0.5 * period
-    coupling = hold_feedthrough(instants, out_reads, in_reads)
+    in_reads = np.column_stack([read_at(t, inp, pins, share) for share in HOLD_READS])
+    level_db, sign = hold_feedthrough(out_reads, in_reads)
 
     result = {
         "delay_ps": float(delay * 1e12),
-        "feedthrough_db": coupling["level_db"],
-        "feedthrough_sign": coupling["sign"],
+        "feedthrough_db": level_db,
+        "feedthrough_sign": sign,
         "sample_error_lsb": sample_error_lsb(pins[:, 0], [out_first, out_last], frequency),
         "holds": int(holds),
     }

@@ -35,7 +35,7 @@ Plan
    * - 3
      - Feedthrough and the function figure read the driver's settling when the reads sit at the hold edge.
      - blocks feedthrough, trim and function
-     - Feedthrough is fitted over the hold's plateau with the settling taken out by its shape (row 17).
+     - Feedthrough is read over the hold's plateau, 50 % to 80 % of the delayed window (row 17).
      - tests/test_measure.py
    * - 4
      - Sources under one VBE reached 1.61 to 1.64 V of Vce at 2.75 V, 105 C with 0.35 V of degeneration.
@@ -109,7 +109,7 @@ First cut and its repair
      - The trim code did not hold over supply (-28.5 dB at slow, 2.75 V, -40 C).
      - blocks feedthrough
      - Rows 12 and 17; the trimmed bench runs at both supply ends and both temperature ends at slow and fast.
-       Open at slow, 105 C, 2.75 V, where the fit reads -24.1 dB (see doc/failures.md).
+       The trim code is held at every grid point.
      - project rows thd_grid and feedthrough_grid (trimmed bench)
    * - 15
      - The trim range was not centred (typical null at 0011, fast at 0001).
@@ -127,9 +127,11 @@ First cut and its repair
      - The feedthrough reading included the output's settling (-38.3 dB for an ideal sampler behind two
        3 ps poles).
      - costs feedthrough accuracy
-     - 15 reads from 30 % to 65 % of the hold, settling (a + b t) exp(-t/T) per hold with T up to 4 ps,
-       coupling in phase with the input up to 6 ps late. The ideal sampler reads -63 dB.
-     - tests/test_measure.py
+     - Open in part. Seven reads from 50 % to 80 % of the hold, where the circuit's output has settled and
+       the next acquisition has not begun, regressed together; checked against the held node H of the
+       circuit itself. Settling by shape was tried and read 1 to 20 dB off on the circuit's records
+       (doc/failures.md). Two 3 ps poles, slower than the circuit, still leave -29.0 dB.
+     - tests/test_measure.py (listed misses with their figures); doc/failures.md
    * - 18
      - Q3's own cascode saturates in hold if its base sits on vcc.
      - blocks the saturation row
@@ -151,13 +153,14 @@ First cut and its repair
    * - 21
      - Bandwidth at slow 105 C had under 1 GHz left and the repair adds capacitance at B.
      - blocks bandwidth
-     - RL 80 ohm; the track bench reports the least bandwidth over all 16 codes.
+     - RL 65 ohm; the track bench runs the production trim first and reports that code's bandwidth, with
+       the least over all 16 codes printed beside it.
      - row bandwidth
    * - 22
      - A second sinusoidal regressor hides delayed feedthrough.
      - would pass a failing row
-     - Only the in-phase coupling is fitted, with delays up to 6 ps offered. Couplings 10 to 20 ps late read
-       2.8 dB low to 1.3 dB high and stay listed misses.
+     - No second regressor: one regression on the input's change. Couplings 15 and 20 ps late read 0.8 and
+       1.3 dB low behind two 0.5 ps poles and stay listed misses.
      - tests/test_measure.py (listed misses with their figures)
 
 Found in simulation

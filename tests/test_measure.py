@@ -13,8 +13,8 @@ from synthetic import (  # noqa: E402
     FREQUENCY, LSB, PERIOD, falling_crossings, sampler, tone)
 
 from aegsampler.measure import (  # noqa: E402
-    HOLD_READS, TIME_CONSTANTS, MeasurementError, analyse, check_hold, clock_crossings,
-    feedthrough, hold_feedthrough, hold_windows, least_feedthrough, output_delay, power_mw,
+    MeasurementError, analyse, check_hold, clock_crossings, hold_feedthrough, hold_windows,
+    least_feedthrough, output_delay, power_mw,
     read_at, read_raw, read_wrdata, sample_error_lsb, thd_dbc, worst_of)
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -80,7 +80,15 @@ def test_delay_of_two_poles():
     assert -0.5 < delay * 1e12 < 0.5
 
 
-POLES = [pytest.param(3e-12, id="pole3ps"), pytest.param(0.5e-12, id="pole0.5ps")]
+# The reads sit on the hold's plateau from 50 % to 80 % of the window, where the
+# circuit's output has settled; two 3 ps poles settle slower than that, and what is
+# left of their settling is read as coupling.
+SETTLING_MISS = pytest.mark.xfail(
+    strict=True, reason="listed miss: two 3 ps poles leave settling beyond 50 % of the hold, read as "
+    "coupling: the ideal sampler reads -29.0 dB, a planted -30.0 dB reads -23.7 dB (positive "
+    "sign) and -45.6 dB (negative sign), on 16 holds -23.9 and -47.0 dB, and a doubled "
+    "coupling -20.4 dB")
+POLES = [pytest.param(3e-12, id="pole3ps", marks=SETTLING_MISS), pytest.param(0.5e-12, id="pole0.5ps")]
 
 
 @pytest.mark.parametrize("pole", POLES)
@@ -100,43 +108,39 @@ def test_planted_feedthrough(pole, sign):
     assert result["feedthrough_sign"] == sign
 
 
-# Feedthrough is the size of the output change per input change in hold, and a delay
-# must not lower the figure by the cosine of its phase. The fit offers the coupling
-# delays up to 6 ps only, so a later coupling reads off.
+# Feedthrough is the size of the output change per input change in hold, so a pure
+# delay of the coupling must not lower the figure by the cosine of its phase.
 DELAY_MISS = pytest.mark.xfail(
-    strict=True,
-    reason="listed miss: delays above 6 ps are not offered to the fit, so a -30.0 dB "
-    "coupling 10, 15 and 20 ps late reads -32.6, -33.1 and -33.8 dB (positive sign) and "
-    "-35.2, -28.7 and -29.2 dB (negative sign), on 16 holds within 0.3 dB of that")
+    strict=True, reason="listed miss: the regression takes the coupling in phase with the input's "
+    "change, so a -30.0 dB coupling 10, 15 and 20 ps late reads -30.4, -30.8 and -31.3 dB behind "
+    "two 0.5 ps poles, and behind two 3 ps poles -24.0, -24.2 and -24.5 dB (positive sign) and "
+    "-42.7, -40.9 and -39.1 dB (negative sign)")
+DELAYS = [pytest.param(pole, lag, id=f"{name}-{lag * 1e12:.0f}ps",
+                       marks=DELAY_MISS if (name == "pole3ps" or lag > 10e-12) else ())
+          for pole, name in ((3e-12, "pole3ps"), (0.5e-12, "pole0.5ps"))
+          for lag in (10e-12, 15e-12, 20e-12)]
 
 
-@DELAY_MISS
-@pytest.mark.parametrize("lag", [10e-12, 15e-12, 20e-12], ids=["10ps", "15ps", "20ps"])
+@pytest.mark.parametrize("pole, lag", DELAYS)
 @pytest.mark.parametrize("sign", [1, -1])
-def test_delayed_feedthrough(lag, sign):
-    result = run(cached_sampler(leak=sign * LEAK, lag=lag))
+def test_delayed_feedthrough(pole, lag, sign):
+    result = run(cached_sampler(pole=pole, leak=sign * LEAK, lag=lag))
     assert result["feedthrough_db"] == pytest.approx(LEAK_DB, abs=0.5)
     assert result["feedthrough_sign"] == sign
 
 
-def test_doubled_feedthrough():
-    single = run(cached_sampler(leak=LEAK))["feedthrough_db"]
-    double = run(cached_sampler(leak=2 * LEAK))["feedthrough_db"]
+@pytest.mark.parametrize("pole", POLES)
+def test_doubled_feedthrough(pole):
+    single = run(cached_sampler(pole=pole, leak=LEAK))["feedthrough_db"]
+    double = run(cached_sampler(pole=pole, leak=2 * LEAK))["feedthrough_db"]
     assert double == pytest.approx(LEAK_DB + 20 * math.log10(2), abs=0.5)
     assert double - single == pytest.approx(20 * math.log10(2), abs=0.2)
 
 
-@DELAY_MISS
+@pytest.mark.parametrize("pole", POLES)
 @pytest.mark.parametrize("sign", [1, -1])
-def test_delayed_feedthrough_on_trim_holds(sign):
-    result = run(cached_sampler(leak=sign * LEAK, lag=15e-12), holds=16)
-    assert result["feedthrough_db"] == pytest.approx(LEAK_DB, abs=0.5)
-    assert result["feedthrough_sign"] == sign
-
-
-@pytest.mark.parametrize("sign", [1, -1])
-def test_feedthrough_on_trim_holds(sign):
-    result = run(cached_sampler(leak=sign * LEAK), holds=16)
+def test_feedthrough_on_trim_holds(pole, sign):
+    result = run(cached_sampler(pole=pole, leak=sign * LEAK), holds=16)
     assert result["feedthrough_db"] == pytest.approx(LEAK_DB, abs=0.5)
     assert result["feedthrough_sign"] == sign
 
@@ -159,90 +163,54 @@ def test_garbled_record_refused():
         run(dict(record, inp=record["inp"][:-10]))
 
 
-# feedthrough fit on reads with a known answer
+# plateau regression on reads with a known answer
 
-def hold_reads(level=LEAK, lag=0.0, time_constant=TIME_CONSTANTS[40], holds=24,
-               reads=HOLD_READS):
-    """Reads of held value, coupling, settling tail and a waveform common to all holds."""
-    instants = np.asarray(reads) * PERIOD / 2
+def hold_reads(level=LEAK, holds=24, reads=7, tilt=0.0):
+    """Reads of a held value, a coupling, a waveform common to every hold and a tilt."""
+    instants = (0.5 + 0.05 * np.arange(reads)) * PERIOD / 2
     starts = falling_crossings(holds)
     times = starts[:, None] + instants
-    coupled = tone(times - lag) - tone(starts - lag)[:, None]
-    elapsed = instants - instants[0]
-    decay = np.exp(-elapsed / time_constant)
-    first = 0.02 * np.cos(2 * np.pi * FREQUENCY * starts + 0.3)[:, None]
-    second = 0.01 * np.sin(2 * np.pi * FREQUENCY * starts + 1.1)[:, None]
-    settling = (first + second * elapsed / time_constant) * decay
+    inp = tone(times)
+    coupled = inp - inp[:, :1]
     common = 0.002 * np.sin(2 * np.pi * times[0] / PERIOD)
-    out = tone(starts)[:, None] + level * coupled + settling + common
-    return instants, out, tone(times)
+    out = tone(starts)[:, None] + level * coupled + common + tilt * np.arange(reads)
+    return out, inp
 
 
 def test_hold_feedthrough_known_answer():
-    fit = hold_feedthrough(*hold_reads())
-    assert fit["level_db"] == pytest.approx(LEAK_DB, abs=1e-6)
-    assert fit["sign"] == 1
-    assert fit["time_constant_ps"] == pytest.approx(TIME_CONSTANTS[40] * 1e12, rel=1e-9)
+    level, sign = hold_feedthrough(*hold_reads())
+    assert level == pytest.approx(LEAK_DB, abs=1e-9)
+    assert sign == 1
 
 
 def test_hold_feedthrough_doubled_and_swapped():
-    single = hold_feedthrough(*hold_reads())
-    double = hold_feedthrough(*hold_reads(level=2 * LEAK))
-    swapped = hold_feedthrough(*hold_reads(level=-LEAK))
-    assert double["level_db"] - single["level_db"] == pytest.approx(20 * math.log10(2), abs=1e-6)
-    assert swapped["level_db"] == pytest.approx(single["level_db"], abs=1e-6)
-    assert (single["sign"], swapped["sign"]) == (1, -1)
+    single, _ = hold_feedthrough(*hold_reads())
+    double, _ = hold_feedthrough(*hold_reads(level=2 * LEAK))
+    swapped, sign = hold_feedthrough(*hold_reads(level=-LEAK))
+    assert double - single == pytest.approx(20 * math.log10(2), abs=1e-9)
+    assert swapped == pytest.approx(single, abs=1e-9)
+    assert sign == -1
 
 
-@pytest.mark.parametrize("index", [20, 50])
-@pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
-def test_settling_time_constant_pick(index, order):
-    fit = hold_feedthrough(*hold_reads(time_constant=TIME_CONSTANTS[index]),
-                           time_constants=TIME_CONSTANTS[::order])
-    assert fit["time_constant_ps"] == pytest.approx(TIME_CONSTANTS[index] * 1e12, rel=1e-9)
-    assert fit["level_db"] == pytest.approx(LEAK_DB, abs=1e-6)
+def test_common_waveform_is_not_coupling():
+    level, _ = hold_feedthrough(*hold_reads(tilt=1e-3))
+    assert level == pytest.approx(LEAK_DB, abs=1e-9)
 
 
 def test_hold_feedthrough_refuses():
-    instants, out, inp = hold_reads()
-    with pytest.raises(MeasurementError, match="at least 6 reads"):
-        hold_feedthrough(instants[:5], out[:, :5], inp[:, :5])
+    out, inp = hold_reads()
+    with pytest.raises(MeasurementError, match="at least 3 reads"):
+        hold_feedthrough(out[:, :2], inp[:, :2])
     with pytest.raises(MeasurementError, match="at least 4 holds"):
-        hold_feedthrough(instants, out[:3], inp[:3])
+        hold_feedthrough(out[:3], inp[:3])
     with pytest.raises(MeasurementError, match="differ in shape"):
-        hold_feedthrough(instants, out, inp[:-1])
+        hold_feedthrough(out, inp[:-1])
     garbled = out.copy()
-    garbled[5, 7] = np.inf
+    garbled[5, 3] = np.inf
     with pytest.raises(MeasurementError, match="NaN or inf"):
-        hold_feedthrough(instants, garbled, inp)
-    with pytest.raises(MeasurementError, match="do not increase"):
-        hold_feedthrough(instants[::-1], out, inp)
-    with pytest.raises(MeasurementError, match="input constant"):
-        hold_feedthrough(instants, out, np.ones_like(inp))
-
-
-@pytest.mark.xfail(strict=True, reason="listed miss: the scan stops at 4 ps and no longer "
-                   "refuses, so a 40 ps tail with no coupling reads -20.8 dB of feedthrough")
-def test_slow_settling_refused():
-    with pytest.raises(MeasurementError, match="too slow"):
-        hold_feedthrough(*hold_reads(time_constant=40e-12))
-
-
-def test_short_read_span_refused():
-    reads = np.linspace(0.90, 0.96, 7)
-    with pytest.raises(MeasurementError, match="cannot be told from coupling"):
-        hold_feedthrough(*hold_reads(reads=reads))
-
-
-def test_feedthrough_regression():
-    rng = np.random.default_rng(5)
-    in_first = rng.normal(size=40)
-    in_last = rng.normal(size=40)
-    out_first = rng.normal(size=40)
-    out_last = out_first - 0.1 * (in_last - in_first)
-    level, sign = feedthrough(out_first, out_last, in_first, in_last)
-    assert level == pytest.approx(-20.0, abs=1e-9)
-    assert sign == -1
+        hold_feedthrough(garbled, inp)
+    with pytest.raises(MeasurementError, match="does not change"):
+        hold_feedthrough(out, np.ones_like(inp))
 
 
 # swapped track and hold edge

@@ -99,11 +99,11 @@ CI runs `.ci/run`, which installs what is missing and calls `make test`.
 `spice/aegsampler.sp` instantiates the blocks and holds the estimated wire loads between them; the wire
 inside the drawn blocks comes from their extraction. The benches are plain ngspice decks in `benches/`;
 the trimmed and track benches are the commands `python3 -m aegsampler.trim` and
-`python3 -m aegsampler.track`. Measurement (`aegsampler/measure.py`) finds each hold window at the
-output from the clock-to-output delay, takes THD from 64 coherent samples at 50 % of the window, and
-fits feedthrough to 15 reads from 30 % to 65 % of each window: each hold has its own held value and
-settling tail (a + b t) exp(-t/T) with T up to 4 ps, and the coupling follows the input's change at the
-pins, up to 6 ps late.
+`python3 -m aegsampler.track`. Measurement (`aegsampler/measure.py`)
+finds each hold window at the output from the clock-to-output delay, takes THD from 64 coherent samples
+at 50 % of the window, and takes feedthrough as the regression of the output's change since 50 % of the
+window on the input's change at the pins, over seven reads from 50 % to 80 %, where the output has
+settled from the hold step and the next acquisition has not begun.
 
 ## Levels
 

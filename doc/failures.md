@@ -87,22 +87,33 @@ three corners by vdd 2.25 and 2.75 by -40 and 105 C:
 
 The first cut read feedthrough from two reads a hold, at 60 % and 96 % of the window, so the driver's
 settling from the hold step and, at 96 %, the start of the next acquisition were read as coupling: an
-ideal sampler behind two 3 ps poles read -38.3 dB. The first replacement fitted 23 reads from 30 % to 96 %
-with a settling tail (a + b t) exp(-t/T) per hold, and an in-phase and a quadrature coupling term. It
-passed every synthetic case but read -16.9 dB on the sim bench's typical record, where the two-read
-figure had been -39.4 dB: the quadrature term took up every output change that follows the held value
-(a slow tail or the next acquisition), which a single tone cannot tell from a delayed coupling. A fit
-with a growing onset term over the same span was no better. On the circuit the output settles in the
-first 40 % of the hold and the next acquisition shows from about 65 %, so the fit now uses 15 reads from
-30 % to 65 %, the in-phase coupling only, delayed by 0 to 6 ps, and settling time constants up to 4 ps.
-The ideal sampler behind two 3 ps poles now reads -63 dB and a planted -30 dB reads -29.9 and -30.3 dB.
-Couplings delayed by 10 to 20 ps read 2.8 dB low to 1.3 dB high and stay listed misses of
-tests/test_measure.py, as does a 40 ps tail, which is no longer refused.
+ideal sampler behind two 3 ps poles read -38.3 dB. Three replacements were tried on the synthetic
+sampler of the tests and on the circuit's own records, and the last is kept.
 
-At slow, 105 C, 2.75 V the output still settles with a time constant above 4 ps through the fitted span,
-and the fit reads -24.1 dB for the trimmed code (and about -24 dB at every code). The output change
-regressed on the input change from the middle of that hold onwards gives 0.014 to 0.030 (-37 to -31 dB),
-and a two-read figure at 45 % and 70 % gives -32.3 dB. That grid point stays in signoff/pending.
+1. A fit of 23 reads from 30 % to 96 % with a settling tail (a + b t) exp(-t/T) per hold and an
+   in-phase and a quadrature coupling term. It passed every synthetic case but read -16.9 dB on the sim
+   bench's typical record, where the two-read figure had been -39.4 dB: the quadrature term took up every
+   output change that follows the held value (a slow tail or the next acquisition), which a single tone
+   cannot tell from a delayed coupling.
+2. The same fit over 30 % to 65 %, in-phase coupling only, delays of 0 to 6 ps, T up to 4 ps. It read the
+   synthetic cases within 0.4 dB (ideal sampler behind 3 ps poles at -63 dB) and gave a clean trim curve
+   at typical, but at slow, 105 C, 2.75 V it read -24.1 dB at every code (schematic), and on the extracted
+   core at the slow process it read -19 to -23 dB at every code, with no null: the circuit's settling is
+   not one exponential there, and the fit traded coupling against it.
+3. The output's change since 50 % of the window regressed on the input's change over seven reads from
+   50 % to 80 %, pooled over every read of every hold, with the waveform common to all holds taken out.
+   To check it, a scratch run of the whole circuit at typical (schematic) saved the held node H as well,
+   where no driver settles, for codes 0010 to 1100. Against H's own figures (-30.6, -34.4, -37.1, -41.2,
+   -49.0, -78.1, +39.9 and +33.9 dB, the sign marking a coupling of the other sign), the output read -30.9,
+   -34.7, -37.4, -41.5, -48.8, -60.1, +39.3 and +33.7 dB with this regression, within 1 dB away from the
+   null and with the same null (1000). Fit 2 read -31.6 to -60.0 and put the null at 0111, and the same
+   shape fit over 50 % to 80 % with T up to 2 ps put it at 0110. At slow, 105 C, 2.75 V the regression
+   reads -35.1 dB, and on the extracted core it gives clean trim curves at every process.
+
+The regression does not take the settling out by its shape, so two 3 ps poles, which settle slower than
+the circuit, leave settling in the reads: the ideal sampler behind them reads -29.0 dB and a planted
+-30 dB reads -23.7 and -45.6 dB. Those cases, and couplings delayed by 15 and 20 ps (read 0.8 and 1.3 dB
+low behind two 0.5 ps poles), stay listed misses of tests/test_measure.py.
 
 ## Cclk bank steps not binary, and the null off centre
 
