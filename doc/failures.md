@@ -27,8 +27,8 @@ voltage rises with vcc (3.3 mA at 0.15 V, 5.5 mA at 1.1 V), which changes how th
 hold step, and the 60 % and 96 % reads took that settling, and the start of the next acquisition at 96 %,
 for feedthrough. B's hold signal 12 to 22 dB below the input change showed the inverter pair compressed in
 hold at both processes. Fixes: the hold current now bypasses the inverter (next entry), and the
-feedthrough reads moved to the hold's plateau with the settling fitted out by its shape (see the
-measurement entry below). After the hold-path repair alone, B's hold signal rose to -1.3 to -5.2 dB
+feedthrough reads moved to the hold's plateau, 50 % to 80 % of the window (see the measurement entry
+below). After the hold-path repair alone, B's hold signal rose to -1.3 to -5.2 dB
 (inverter working in hold) while the old output reads still moved from -28 to -36 dB with the supply.
 
 ## Inverter pair and its cascode saturated in hold
