@@ -8,9 +8,10 @@
 * mim area, switch width and leaker width double from bit to bit (mim sides trimmed for
 * the fringe), which keeps the steps binary at about 0.54 fF
 
-* fixed part, a single mim that centres the typical null near code 1000
-xfp bn hp cap_cmim w=1.2u l=1.2u
-xfn bp hn cap_cmim w=1.2u l=1.2u
+* fixed part, a single mim that centres the typical null near code 1000 with the core
+* extracted, where the drawn wiring moves the null up by about four codes
+xfp bn hp cap_cmim w=1.68u l=1.68u
+xfn bp hn cap_cmim w=1.68u l=1.68u
 
 * bit 0
 xcap0 bn mpa0 cap_cmim w=1.25u l=1.25u
