@@ -24,7 +24,12 @@ pytest: $(VENV)/.installed
 signoff: $(VENV)/.installed layout
 	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \
-	done; exit $$status
+	done; \
+	logs=$$(ls build/signoff/aegsampler/spec/track/*/*.log build/signoff/aegsampler/spec/tia_loop/*/run.log 2>/dev/null); \
+	if [ -z "$$logs" ]; then echo "no track or tia_loop logs to read for transient operating points"; status=1; \
+	elif grep -il "transient op" $$logs; then echo "the logs above fell back to a transient operating point"; status=1; \
+	else echo "no transient operating point in the track and tia_loop logs"; fi; \
+	exit $$status
 
 post: $(VENV)/.installed layout
 	signoff run $(CONFIG)

@@ -36,6 +36,12 @@ def limit(row):
     return "printed"
 
 
+def transient_op(run):
+    """Whether any log under the run folder says the operating point fell back to a transient."""
+    return any("transient op" in path.read_text(errors="replace").lower()
+               for path in run.rglob("*.log"))
+
+
 def rows_for(bench, root=Path(".")):
     """The rows that judge a bench: a block bench's own configuration, else the macro's."""
     configs = (f"signoff/{bench.removeprefix('block_')}.toml",) if bench.startswith("block_") else MACRO
@@ -55,30 +61,33 @@ def report(folder, root=Path(".")):
         "`signoff sim crossed/CONFIG.toml BENCH --corner CROSSING --at vdd=V --at temp=T`,",
         "where CONFIG is the configuration in signoff/ that holds the bench. The view column",
         "says whether the figure comes from the schematic or the extracted layout.",
-        "A run that gave no figure is listed with the first line of its error.",
+        "A run that gave no figure is listed with the first line of its error. The last column says",
+        "whether any ngspice log of the run fell back to a transient operating point.",
         "",
         "| crossing | conditions |",
         "|---|---|",
         *(f"| {name} | {text} |" for name, text in CROSSINGS.items()),
         "",
-        "| bench | crossing | row | figure | unit | limit | view | status |",
-        "|---|---|---|---|---|---|---|---|",
+        "| bench | crossing | row | figure | unit | limit | view | status | transient op |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
     for run in runs:
         bench, _, crossing = run.name.partition("@")
         if crossing not in CROSSINGS:
             raise MeasurementError(f"{run}: folder name is not BENCH@CROSSING")
+        fallback = "yes" if transient_op(run) else "no"
         values = run / "spec" / "values.csv"
         if not values.is_file():
             log = run / "sim.log"
             first = log.read_text().splitlines()[0] if log.is_file() and log.read_text() else "no log"
-            lines.append(f"| {bench} | {crossing} | | no figure | | | | **failed**: {first} |")
+            lines.append(f"| {bench} | {crossing} | | no figure | | | | **failed**: {first} | {fallback} |")
             continue
         rows = rows_for(bench, root)
         with open(values, newline="") as handle:
             found = list(csv.DictReader(handle))
         if not found:
-            lines.append(f"| {bench} | {crossing} | | no figure | | | | **failed**: no row measured |")
+            lines.append(f"| {bench} | {crossing} | | no figure | | | | **failed**: no row measured "
+                         f"| {fallback} |")
         for record in found:
             row = rows.get(record["row"])
             if row is None:
@@ -89,7 +98,7 @@ def report(folder, root=Path(".")):
                 raise MeasurementError(f"{values}: value {record['value']!r} is not a number")
             lines.append(f"| {bench} | {crossing} | {record['row']} | {value:.4g} | "
                          f"{row.get('unit', '')} | {limit(row)} | {record.get('netlist', '')} | "
-                         f"{status(row, value)} |")
+                         f"{status(row, value)} | {fallback} |")
     return "\n".join(lines) + "\n"
 
 

@@ -28,8 +28,8 @@ def test_report_marks_a_miss_and_a_failed_run(tmp_path):
     (tmp_path / "sim@fast_cold").mkdir()
     (tmp_path / "sim@fast_cold" / "sim.log").write_text("sim fast_cold: ngspice: Error: timestep\n")
     text = report(tmp_path, ROOT)
-    assert "| track | slow_hot | bandwidth | 19.5 | GHz | at least 20 | schematic | **missed** |" in text
-    assert "| track | slow_hot | s11 | -20 | dB | at most -10 | schematic | met |" in text
+    assert "| track | slow_hot | bandwidth | 19.5 | GHz | at least 20 | schematic | **missed** | no |" in text
+    assert "| track | slow_hot | s11 | -20 | dB | at most -10 | schematic | met | no |" in text
     assert "**failed**: sim fast_cold: ngspice: Error: timestep" in text
 
 
@@ -55,3 +55,10 @@ def test_report_refuses_unknown_row_and_text_value(tmp_path):
     write_run(other, "track@slow_hot", [("bandwidth", "slow_hot", "fast")])
     with pytest.raises(MeasurementError, match="not a number"):
         report(other, ROOT)
+
+
+def test_transient_operating_point_is_reported(tmp_path):
+    write_run(tmp_path, "tia_loop@fast_cold", [("tia_stability", "fast_cold", 95.0)])
+    (tmp_path / "tia_loop@fast_cold" / "spec" / "run.log").write_text("Note: Transient op started\n")
+    assert "| tia_loop | fast_cold | tia_stability | 95 | deg | at least 45 | schematic | met | yes |" in \
+        report(tmp_path, ROOT)
