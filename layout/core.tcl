@@ -16,7 +16,7 @@ set cclk_bank {
     switch_l 0.13
 }
 
-# sef: devices as in spice/sef.sp, tails folded into rows of nf fingers
+# sef: devices as in spice/sef.sp, each tail one device of nf fingers of w
 set sef {
     hold_nx 3
     switch_nx 4
@@ -26,7 +26,7 @@ set sef {
     cascode_res {w 4 l 5.05}
     hold_cap 6.5
     cascode_cap 26
-    tail {w 5 l 1 nf 20 rows 9}
+    tail {w 50 l 1 nf 18}
 }
 
 set out build/layout
@@ -398,20 +398,15 @@ proc draw_sef {sizes} {
     set ckh_y -10.2
     set vhc_y -11.4
     set clock_x 24.3
-    set tail_top -16
-    set tail_pitch 6.2
+    set gate_y -13
     set edge 36
     set finger 1.38
+    set strap_pitch 7.2
+    set tie_x 27.4
     dict with tail {}
-    # substrate ties between rows 2 and 3 and rows 6 and 7 for the 20 um latch-up rule
-    set ties {3 7}
-    proc tail_y {row} [string map [list TOP $tail_top PITCH $tail_pitch TIES $ties] {
-        set shift 0
-        foreach tie {TIES} { if {$row >= $tie} { set shift [expr {$shift + 1.8}] } }
-        expr {TOP - $row * PITCH - $shift}
-    }]
-    set last_row [tail_y [expr {[dict get $tail rows] - 1}]]
-    set rail_y [expr {$last_row - 3.4}]
+    set middle [expr {$gate_y - $w / 2.0 - 0.22}]
+    set lowest [expr {$middle - 3 * $strap_pitch - 0.6}]
+    set rail_y [expr {$middle - $w / 2.0 - 0.6}]
     set hold_span [npn_span $hold_nx]
     set switch_span [npn_span $switch_nx]
     set cascode_span [npn_span $cascode_nx]
@@ -491,9 +486,8 @@ proc draw_sef {sizes} {
         set rs_x [expr {$s * 31.5}]
         rect metal2 [expr {$jog - $s * 0.75}] $yc1 [expr {$rs_x + $s * 0.5}] -4.0
 
-        # standing resistor down to a gnd bus of the tails
-        set ground_row 3
-        set rs_bottom [expr {[tail_y $ground_row] - 1.4}]
+        # standing resistor down to the middle gnd strap of the tail
+        set rs_bottom $middle
         set rs_top [expr {$rs_bottom + [dict get $standing l] + 0.56}]
         if {$rs_top < $yc1 || $rs_top > -4.2} { error "standing resistor top at $rs_top" }
         rppd rs$side $standing $rs_x $rs_top
@@ -502,7 +496,7 @@ proc draw_sef {sizes} {
         # e down from the switch pair to the tails, 4.5 mA (8 mA peak) on 4 um of Metal3
         via2 [expr {$x2 - 2}] [expr {$row_a - 0.69}] [expr {$x2 + 2}] [expr {$row_a + 0.69}]
         via2 [expr {$x2 - 2}] [expr {$row_b - 0.69}] [expr {$x2 + 2}] [expr {$row_b + 0.69}]
-        rect metal3 [expr {$x2 - 2}] [expr {$row_a + 0.69}] [expr {$x2 + 2}] [expr {$last_row + 0.3}]
+        rect metal3 [expr {$x2 - 2}] [expr {$row_a + 0.69}] [expr {$x2 + 2}] $lowest
 
         # bases: ckt and ckh on Metal5 lines, vhc on a Metal4 line
         # cover the whole base strip, because Magic leaves the kit cell's base open under a partial overlap
@@ -516,57 +510,59 @@ proc draw_sef {sizes} {
             tower $x $line 0.45 1 $to
         }
 
-        # tail rows, gates joined across the axis on Metal1
-        for {set row 0} {$row < $rows} {incr row} {
-            set yc [tail_y $row]
-            set name m$side$row
-            place $name sg13g2::sg13_lv_nmos G0 [expr {$s * 2.19}] [expr {$yc + 2.625}] \
-                [list [expr {$s > 0 ? "" : "sideways"}] \
-                [list w $w l $l nf $nf topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 guard 0]]
-            rect metal1 0 [expr {$yc + 2.545}] [expr {$s * (1.5 + $nf * $finger - 0.21)}] [expr {$yc + 2.705}]
+        # tail, gate pads joined across the axis on Metal1
+        place m$side sg13g2::sg13_lv_nmos G0 [expr {$s * 2.19}] $gate_y \
+            [list [expr {$s > 0 ? "" : "sideways"}] \
+            [list w $w l $l nf $nf topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 guard 0]]
+        rect metal1 0 [expr {$gate_y - 0.08}] [expr {$s * (1.5 + $nf * $finger - 0.21)}] [expr {$gate_y + 0.08}]
 
-            # drains (e) on the upper Metal2 bus, sources (gnd) on the lower
-            for {set k 0} {$k <= $nf} {incr k} {
+        # Metal2 straps across the fingers, e on the odd columns and gnd on the even ones
+        # the outer columns are gnd as the model's ad and as assume for an even ng
+        # 8 mA peak over four e straps of 1.2 um, and no Metal1 column carries over 0.2 mA
+        set last_drain [expr {$s * (1.5 + ($nf - 1) * $finger + 0.16)}]
+        for {set strap -3} {$strap <= 3} {incr strap} {
+            set sy [expr {$middle + $strap * $strap_pitch}]
+            set drain [expr {$strap % 2 != 0}]
+            for {set k $drain} {$k <= $nf} {incr k 2} {
                 set fx [expr {$s * (1.5 + $k * $finger)}]
-                if {$k % 2 == 0} {
-                    via1 [expr {$fx - 0.16}] [expr {$yc + 0.3}] [expr {$fx + 0.16}] [expr {$yc + 2.25}]
-                } else {
-                    via1 [expr {$fx - 0.16}] [expr {$yc - 2.45}] [expr {$fx + 0.16}] [expr {$yc - 0.3}]
-                }
+                via1 [expr {$fx - 0.16}] [expr {$sy - 0.6}] [expr {$fx + 0.16}] [expr {$sy + 0.6}]
             }
-            set end [expr {$s * (1.5 + $nf * $finger + 0.16)}]
-            rect metal2 [expr {$s * 1.34}] [expr {$yc + 0.3}] $end [expr {$yc + 2.25}]
-            rect metal2 [expr {$s * 1.34}] [expr {$yc - 2.45}] $end [expr {$yc - 0.3}]
-            via2 [expr {$x2 - 2}] [expr {$yc + 0.44}] [expr {$x2 + 2}] [expr {$yc + 1.94}]
+            if {$drain} {
+                rect metal2 [expr {$s * 1.34}] [expr {$sy - 0.6}] $last_drain [expr {$sy + 0.6}]
+                via2 [expr {$x2 - 2}] [expr {$sy - 0.6}] [expr {$x2 + 2}] [expr {$sy + 0.6}]
+                continue
+            }
+            set reach [expr {$s * ($strap == 0 ? 29 : $tie_x + 0.8)}]
+            rect metal2 0 [expr {$sy - 0.6}] $reach [expr {$sy + 0.6}]
+            via1 [expr {$s * $tie_x}] [expr {$sy - 0.6}] [expr {$s * ($tie_x + 0.8)}] [expr {$sy + 0.6}]
             foreach column {7 27} {
                 set gx [expr {$s * $column}]
-                via2 [expr {$gx - 2}] [expr {$yc - 2.25}] [expr {$gx + 2}] [expr {$yc - 0.75}]
+                via2 [expr {$gx - 2}] [expr {$sy - 0.6}] [expr {$gx + 2}] [expr {$sy + 0.6}]
             }
         }
 
-        # gnd columns over the tails, 2 x 4 um of Metal3 for the 4.5 mA of a side
+        # gnd columns over the tail, 2 x 4 um of Metal3 for the 4.5 mA of a side
         foreach column {7 27} {
             set gx [expr {$s * $column}]
-            rect metal3 [expr {$gx - 2}] [expr {$tail_top - 0.2}] [expr {$gx + 2}] $rail_y
+            rect metal3 [expr {$gx - 2}] [expr {$middle + 2 * $strap_pitch + 0.6}] [expr {$gx + 2}] $rail_y
         }
     }
 
-    # vgn down the axis
-    for {set row 0} {$row < $rows} {incr row} {
-        via_at via1 metal1 metal2 0 [expr {[tail_y $row] + 2.625}]
-    }
+    # vgn at the axis
+    via_at via1 metal1 metal2 0 $gate_y
+    rect metal2 -0.2 [expr {$gate_y - 0.4}] 0.2 [expr {$gate_y + 0.4}]
+    label_port vgn metal2 0 $gate_y
 
-    # substrate ties, onto the gnd columns
-    foreach tie $ties {
-        set ty [expr {([tail_y [expr {$tie - 1}]] + [tail_y $tie]) / 2}]
-        substrate_tap -29 [expr {$ty - 0.4}] 29 [expr {$ty + 0.4}]
-        foreach column {-27 -7 7 27} {
-            via1 [expr {$column - 2}] [expr {$ty - 0.4}] [expr {$column + 2}] [expr {$ty + 0.4}]
-            via2 [expr {$column - 2}] [expr {$ty - 0.4}] [expr {$column + 2}] [expr {$ty + 0.4}]
-        }
+    # substrate ties at the axis and outside each tail keep every finger within 14 um of one
+    set tie_top [expr {$gate_y - 1.0}]
+    set tie_bottom [expr {$rail_y - 1.0}]
+    substrate_tap -0.4 $tie_bottom 0.4 $tie_top
+    substrate_tap [expr {-$tie_x - 0.8}] $tie_bottom -$tie_x $tie_top
+    substrate_tap $tie_x $tie_bottom [expr {$tie_x + 0.8}] $tie_top
+    foreach strap {-2 0 2} {
+        set sy [expr {$middle + $strap * $strap_pitch}]
+        via1 -0.4 [expr {$sy - 0.6}] 0.4 [expr {$sy + 0.6}]
     }
-    rect metal2 -0.3 [expr {$tail_top + 2.8}] 0.3 [expr {$last_row + 2.4}]
-    label_port vgn metal2 0 [expr {$tail_top + 2.625}]
 
     # gnd rail and substrate tap under the tails
     rect metal3 -$edge [expr {$rail_y - 2.0}] $edge $rail_y
