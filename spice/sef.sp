@@ -34,7 +34,7 @@ xrhu vcc vhc gnd rppd w=4u l=5.05u b=0
 xchc vhc gnd cap_cmim w=26u l=26u
 
 * i_t1 = 4.5 mA per side, 45 units of the vgn line, 0.29 V across 65 ohm of rl
-xmtp ep vgn gnd gnd sg13_lv_nmos w=900u l=1u ng=180 ad=261p as=261p pd=1806u ps=1806u
-xmtn en vgn gnd gnd sg13_lv_nmos w=900u l=1u ng=180 ad=261p as=261p pd=1806u ps=1806u
+xmtp ep vgn gnd gnd sg13_lv_nmos w=900u l=1u ng=18 ad=171p as=186p pd=906.84u ps=1007.44u
+xmtn en vgn gnd gnd sg13_lv_nmos w=900u l=1u ng=18 ad=171p as=186p pd=906.84u ps=1007.44u
 
 .ends sef
