@@ -44,6 +44,22 @@ def read_values(path):
     return values, views
 
 
+def extracted_cells(netlists):
+    """Cells whose netlist in a signoff run's netlists folder is a Magic extraction."""
+    netlists = Path(netlists)
+    if not netlists.is_dir():
+        raise MeasurementError(f"{netlists}: no netlists folder")
+    cells = []
+    for path in sorted(netlists.glob("*.spice")):
+        if path.name.endswith(".schematic.spice"):
+            continue
+        with open(path) as handle:
+            first = handle.readline()
+        if "extracted" in first.lower():
+            cells.append(path.name.removesuffix(".spice"))
+    return cells
+
+
 def worst(values, sense):
     """The worst of the values: the largest against a max, the smallest against a min."""
     if not values:
@@ -51,7 +67,9 @@ def worst(values, sense):
     return max(values) if sense == "max" else min(values)
 
 
-def table(rows, values, views=None):
+def table(rows, values, views=None, extracted=()):
+    """Markdown table of every row; a figure labelled schematic counts as the extracted core
+    when the run simulated the cells in extracted as Magic extractions."""
     views = views or {}
     lines = ["| row | limit | unit | typical | slow | fast | view | status |",
              "|---|---|---|---|---|---|---|---|"]
@@ -74,7 +92,10 @@ def table(rows, values, views=None):
             bound = row.get(sense)
             figure = worst(figures, sense)
             status = "met" if (figure <= bound if sense == "max" else figure >= bound) else "**unmet**"
-        view = ", ".join(sorted(views.get(row["name"], ())))
+        labels = views.get(row["name"], set())
+        if extracted and labels == {"schematic"}:
+            labels = {"extracted core"}
+        view = ", ".join(sorted(labels))
         lines.append(f"| {row['name']} | {limit} | {row.get('unit', '')} | " + " | ".join(cells)
                      + f" | {view} | {status} |")
     return "\n".join(lines)
@@ -99,7 +120,8 @@ def main(argv):
         return 2
     try:
         values, views = read_values(argv[1])
-        generated = table(rows_of(), values, views)
+        extracted = extracted_cells(Path(argv[1]).parent.parent / "netlists")
+        generated = table(rows_of(), values, views, extracted)
         if len(argv) == 4:
             readme = Path(argv[3])
             readme.write_text(replace_table(readme.read_text(), generated))

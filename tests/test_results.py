@@ -1,7 +1,8 @@
 import pytest
 
 from aegsampler.measure import MeasurementError
-from aegsampler.results import BEGIN, END, read_values, replace_table, table, worst
+from aegsampler.results import (BEGIN, END, extracted_cells, read_values, replace_table, table,
+                                worst)
 
 ROWS = [{"name": "thd", "max": -34, "unit": "dBc"}, {"name": "bandwidth", "min": 20, "unit": "GHz"}]
 
@@ -50,3 +51,20 @@ def test_readme_table_is_replaced_between_the_markers():
         replace_table("no markers here", "new table")
     with pytest.raises(MeasurementError, match="markers"):
         replace_table(f"{END}\n{BEGIN}\n", "new table")
+
+
+def test_extracted_cells_and_their_view(tmp_path):
+    netlists = tmp_path / "netlists"
+    netlists.mkdir()
+    (netlists / "sef.spice").write_text("* sef, extracted by Magic\n.subckt sef a b\n")
+    (netlists / "tia.schematic.spice").write_text("* tia\n")
+    (netlists / "odd.spice").write_text("* odd, hand netlist\n")
+    assert extracted_cells(netlists) == ["sef"]
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nthd,typical,-40,dBc,schematic\n")
+    lines = table(ROWS[:1], *read_values(values), extracted=["sef"]).splitlines()
+    assert lines[2].endswith("| extracted core | met |")
+    lines = table(ROWS[:1], *read_values(values)).splitlines()
+    assert lines[2].endswith("| schematic | met |")
+    with pytest.raises(MeasurementError, match="no netlists folder"):
+        extracted_cells(tmp_path / "absent")

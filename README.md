@@ -16,8 +16,9 @@ hold-mode feedthrough cancelled by a cross-coupled capacitor bank (Cclk) that a 
 ## Results
 
 Each figure below comes from one `signoff run` of `signoff/aegsampler.toml`, with follower_inverter,
-sef and cclk_bank drawn and extracted and the other blocks as schematics; the view column says which
-netlist each row's figures came from. The corners are typical (tt, 2.5 V, 27 C), slow (ss, 2.25 V,
+sef and cclk_bank drawn and extracted and the other blocks as schematics. signoff labels a figure
+schematic when any block of its netlist is a schematic; the view column says extracted core where the
+run's netlists folder holds the three drawn blocks as Magic extractions. The corners are typical (tt, 2.5 V, 27 C), slow (ss, 2.25 V,
 -40 C) and fast (ff, 2.75 V, 105 C). Each cell is the worst figure at that corner over the temperatures,
 supplies and mismatch samples that the row names. Rows are after the production trim unless marked. The
 table is rewritten by `make post`.
