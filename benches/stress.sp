@@ -5,6 +5,7 @@ aegsampler device stress, power-up from 0 V then clock and input
 * operating point at vdd with the clock and the input running
 * trim 1111 couples every unit, the worst case for the midpoints
 .include $ROOT/benches/stimulus.sp
+.include $ROOT/benches/bias_guess.sp
 .param powerup=1 tsignal={10u*powerup}
 .param b3=1 b2=1 b1=1 b0=1
 
@@ -21,8 +22,10 @@ source stress_saves.cmd
 save $stress_nodes
 
 * gear stalls in the cold, barely biased hbts of the ramp, trapezoidal does not
+* no uic: with every source at 0 V the operating point is all zero, and uic would take
+* the nodesets as the starting state
 option method=trap
-tran 1n 1.3u 0 10n uic
+tran 1n 1.3u 0 10n
 write powerup.raw
 
 * reset drops the save list, so it is given again
