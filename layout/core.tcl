@@ -298,27 +298,11 @@ proc draw_cclk_bank {sizes} {
             mos lb$name sg13_hv_nmos $leaker [expr {$xc + $s * 0.8}] $lower_y $back
 
             # upper midpoint
-            lassign [pin sw$name D] dx dy
-            lassign [pin la$name D] ax ay
-            rect metal1 $dx [expr {$dy - 0.1}] $ax [expr {$dy + 0.1}]
-            via_at via1 metal1 metal2 $ax $dy
-            rect metal1 [expr {$ax - 0.13}] $ay [expr {$ax + 0.13}] [expr {$ay - 0.35}]
-            via_at via1 metal1 metal2 $ax [expr {$ay - 0.35}]
-            rect metal2 [expr {$ax - 0.15}] $dy [expr {$ax + 0.15}] $upper_stack
-            rect metal2 $ax [expr {$upper_stack - 0.15}] $xc [expr {$upper_stack + 0.15}]
-            stack $xc $upper_stack
+            midpoint sw$name D la$name $xc $upper_stack false
             rect metal5 [expr {$xc - 0.45}] $upper_stack [expr {$xc + 0.45}] $upper_mim
 
             # lower midpoint
-            lassign [pin sw$name S] sx sy
-            lassign [pin lb$name D] bx by
-            rect metal1 $sx [expr {$sy - 0.1}] $bx [expr {$sy + 0.1}]
-            via_at via1 metal1 metal2 $bx $sy
-            rect metal1 [expr {$bx - 0.13}] $by [expr {$bx + 0.13}] [expr {$by - 0.35}]
-            via_at via1 metal1 metal2 $bx [expr {$by - 0.35}]
-            rect metal2 [expr {$bx - 0.15}] $sy [expr {$bx + 0.15}] $lower_stack
-            rect metal2 $bx [expr {$lower_stack - 0.15}] $xc [expr {$lower_stack + 0.15}]
-            stack $xc $lower_stack true
+            midpoint sw$name S lb$name $xc $lower_stack true
             rect metal6 [expr {$xc - 0.82}] $lower_mim [expr {$xc + 0.82}] $lower_stack
 
             # leaker sources to gnd
@@ -386,6 +370,19 @@ proc draw_cclk_bank {sizes} {
 # sef, side p left of x = 0 and side n its mirror image
 # rows from the top: cascode base cap, hold caps over their damping resistors, vcc,
 # hold followers beside the track devices, cascodes beside the hold devices, tails
+# switch end to its leaker's drain, then up to the via stack under the unit's mim
+proc midpoint {switch label leaker xc level top} {
+    lassign [pin $switch $label] sx sy
+    lassign [pin $leaker D] lx ly
+    rect metal1 $sx [expr {$sy - 0.1}] $lx [expr {$sy + 0.1}]
+    via_at via1 metal1 metal2 $lx $sy
+    rect metal1 [expr {$lx - 0.13}] $ly [expr {$lx + 0.13}] [expr {$ly - 0.35}]
+    via_at via1 metal1 metal2 $lx [expr {$ly - 0.35}]
+    rect metal2 [expr {$lx - 0.15}] $sy [expr {$lx + 0.15}] $level
+    rect metal2 $lx [expr {$level - 0.15}] $xc [expr {$level + 0.15}]
+    stack $xc $level $top
+}
+
 proc draw_sef {sizes} {
     global npn_base npn_emitter
     dict with sizes {}

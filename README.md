@@ -27,10 +27,14 @@ table is rewritten by `make post`.
 <!-- end of results table -->
 
 The trimmed bench runs the production trim at 27 C and 2.5 V and then measures at the corner's own supply
-and temperature with that code. The track bench trims first in the same way and reports the trimmed
-code's bandwidth; the least bandwidth over all 16 codes is printed beside it. Noise is an estimate from
-.noise, referred to the input pins with noiseless source resistors, because ngspice has no periodic
-noise analysis. The model rows are not built yet.
+and temperature with that code. The trim picks code 0111 at typical, 1000 at slow and 0101 at fast, and
+0110 to 1100 over the five mismatch samples at typical (extracted core, signoff run). The track bench
+trims first in the same way and reports the trimmed code's bandwidth; the least bandwidth over all 16
+codes is printed beside it. Noise is an estimate from .noise, referred to the input pins with noiseless
+source resistors, because ngspice has no periodic noise analysis. The model rows are not built yet. With
+the core extracted, bandwidth at the slow corner, feedthrough at the slow process away from the trim
+conditions, and the intrinsic Vce of the hold cascode miss their limits; `signoff/pending` gives each
+figure, and `doc/failures.md` what is known of the cause.
 
 The row list, the corners and the locked limits are in `signoff/aegsampler.limits.toml` and
 `signoff/corners.toml`, copied from the project's lock. `signoff/pending` lists every row that is not
@@ -57,9 +61,10 @@ everything that failed is on the pending list. The project writes no checker of 
 judges.
 
 The macro holds no clocked logic, so it has no OpenROAD flow, no logic bench and no logic fault.
-Three planted faults are run by the faults check: two circuit slips (Cclk leakers with their gates on gnd,
-and the mirror bank's copy cascode drawn as an lv device, both caught by lv_max) and one layout slip
-(the Cclk cross-couplings drawn straight, caught by LVS of cclk_bank).
+Three planted faults are run by the faults checks: two circuit slips in `signoff/aegsampler.toml` (Cclk
+leakers with their gates on gnd, and the mirror bank's copy cascode drawn as an lv device, both caught by
+lv_max) and one layout slip in `signoff/cclk_bank.toml` (the Cclk cross-couplings drawn straight, caught by
+its LVS).
 
 ## Running it
 

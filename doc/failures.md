@@ -53,8 +53,16 @@ vcc on a MIM-bypassed node, with a small standing current from its emitter to gn
 With RL = 100 ohm, the inverter straight on B and a two-emitter Q5, the track bench read 19.75 GHz at slow,
 105 C (code 1000). An ac scratch deck gave the cumulative -3 dB points 133 GHz at the TIA, 27.6 GHz at B,
 21.5 GHz at H and 19.75 GHz at the output; taking the Cclk bank out raised B to 41 GHz, and a one-emitter
-Q5 to 29.2 GHz. Fix: RL = 80 ohm with the hold current raised to keep the hold drop near 0.36 V
+Q5 to 29.2 GHz. First fix: RL = 80 ohm with the hold current raised to keep the hold drop near 0.36 V
 (21.3 GHz there afterwards, code 1000).
+
+The track bench then took the least bandwidth over all 16 codes, because the row holds after trim:
+16.4 GHz at slow, 105 C (code 1111), and 18.4 GHz at the trimmed code 1000 with the re-centred bank,
+whose coupling at the null counts twice at B. The bench now runs the production trim first and reports
+that code's bandwidth, with the least over all codes printed beside it. Second fix: RL = 65 ohm with
+2.5 mA inverter tails, which keeps B's DC drop at 0.16 V and lowers the hold drop to 0.29 V (Q1 stays
+cut off): 20.6 GHz at slow, 105 C at the trimmed code on the schematic. With the core extracted the
+signoff run reads 18.15 GHz there (18.46 at -40 C, 18.53 at 27 C), so the row stays open.
 
 ## Sample error at slow after the repair
 
@@ -160,6 +168,37 @@ configuration now ends SIGNOFF PASS.
 The drawn hold node H carries about 21 fF of wire per side (sef's flat extraction), 12 fF of it inside
 the 40 x 0.5 um damping resistor's own terminals. The drawn hold capacitor went from 78 to 63 fF so that
 H's total stays near 130 fF.
+
+## Extracted core slowed every transient
+
+With sef's hold-current tails drawn as 9 generator calls of 20 fingers of 5 um, the extraction gave 180
+lv nMOS instances per tail, and a trimmed run took about 9 minutes for the 16 codes against 2.5 minutes
+on the schematic. Fix: each tail is one device of 18 fingers of 50 um (18 instances), drawn and
+simulated with ng = 18; the 16 codes then took about 2.8 minutes.
+
+## Stress bench's running operating point at slow, 105 C, 2.75 V
+
+The second run of the stress bench (clock and input running from the operating point at vdd) failed
+there: gmin and source stepping failed, and the transient fallback stopped on "timestep too small", on
+the schematic and on the extracted core alike, after the change to RL = 65 ohm. More iterations and
+steps (itl1, gminsteps, srcsteps, gmin) did not help. The nodesets of the other benches did, but they
+spoiled the ramp's uic start. Fix: the stress bench includes the nodesets and the ramp starts from a
+plain operating point with every source at 0 V instead of uic.
+
+## Hold-current peaks and saturation with the core extracted (open)
+
+On the extracted core the stress bench reads vce_int_min of 0.078 V at typical, -40 C, 2.75 V and below
+0.2 V at every one of its twelve points (the schematic gave 0.213 V). The worst device is the hold
+cascode Q5, which now carries 13 mA peaks every period against about 7.5 mA on the schematic. The drawn
+switch-emitter node e carries about 87 fF of wire per side (44 fF to gnd, 36 fF to the tails' gate line),
+and the charge it takes back at each clock crossing is drawn through Q3 and Q5 out of B. Not fixed yet.
+
+## Feedthrough drifts at the slow process with the core extracted (open)
+
+The signoff run with the core extracted trims the slow process to code 1000 at 27 C and 2.5 V, where it
+reads -61 dB, but reads -27.9 dB at -40 C, 2.25 V, -24.1 dB at 105 C, 2.25 V and -22.1 dB at 105 C,
+2.75 V with that code (-38.9 dB at -40 C, 2.75 V). The typical corner reads -59.5 dB and the fast
+points -33.3 to -44.8 dB. The cause has not been diagnosed.
 
 # First transistor-level cut
 
@@ -301,4 +340,8 @@ swing changed to 0.25 V.
 
 ## CPU time
 
-CPU_PLACEHOLDER
+`make signoff` (the layout build and `signoff run` of the four configurations, every row, the mismatch
+samples and the three planted faults, the core extracted) took 13 min 46 s of wall time and 91 min 21 s
+of CPU (90 min 33 s user, 48 s system) on 8 cores, from the shell's `time` of that run. The trimmed
+bench with its 16-code trim takes about 3 min of CPU a run on the extracted core, and the track bench,
+which trims first, about as much.
