@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from .measure import MeasurementError
-from .results import rows_of
+from .results import extracted_cells, rows_of
 
 MACRO = ("signoff/aegsampler.limits.toml", "signoff/aegsampler.toml")
 CROSSINGS = {
@@ -42,6 +42,11 @@ def transient_op(run):
                for path in run.rglob("*.log"))
 
 
+def view(label, core):
+    """signoff labels a partly extracted netlist schematic; name the extracted core instead."""
+    return "extracted core" if label == "schematic" and core else label
+
+
 def rows_for(bench, root=Path(".")):
     """The rows that judge a bench: a block bench's own configuration, else the macro's."""
     configs = (f"signoff/{bench.removeprefix('block_')}.toml",) if bench.startswith("block_") else MACRO
@@ -60,7 +65,8 @@ def report(folder, root=Path(".")):
         "Each bench was run once at each crossing below with",
         "`signoff sim crossed/CONFIG.toml BENCH --corner CROSSING --at vdd=V --at temp=T`,",
         "where CONFIG is the configuration in signoff/ that holds the bench. The view column",
-        "says whether the figure comes from the schematic or the extracted layout.",
+        "says whether the figure comes from the schematic, the drawn block alone (layout) or the whole",
+        "circuit with follower_inverter, sef and cclk_bank extracted (extracted core).",
         "A run that gave no figure is listed with the first line of its error. The last column says",
         "whether any ngspice log of the run fell back to a transient operating point.",
         "",
@@ -83,6 +89,7 @@ def report(folder, root=Path(".")):
             lines.append(f"| {bench} | {crossing} | | no figure | | | | **failed**: {first} | {fallback} |")
             continue
         rows = rows_for(bench, root)
+        core = extracted_cells(run / "netlists") if (run / "netlists").is_dir() else []
         with open(values, newline="") as handle:
             found = list(csv.DictReader(handle))
         if not found:
@@ -97,7 +104,7 @@ def report(folder, root=Path(".")):
             except (TypeError, ValueError):
                 raise MeasurementError(f"{values}: value {record['value']!r} is not a number")
             lines.append(f"| {bench} | {crossing} | {record['row']} | {value:.4g} | "
-                         f"{row.get('unit', '')} | {limit(row)} | {record.get('netlist', '')} | "
+                         f"{row.get('unit', '')} | {limit(row)} | {view(record.get('netlist', ''), core)} | "
                          f"{status(row, value)} | {fallback} |")
     return "\n".join(lines) + "\n"
 

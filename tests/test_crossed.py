@@ -62,3 +62,12 @@ def test_transient_operating_point_is_reported(tmp_path):
     (tmp_path / "tia_loop@fast_cold" / "spec" / "run.log").write_text("Note: Transient op started\n")
     assert "| tia_loop | fast_cold | tia_stability | 95 | deg | at least 45 | schematic | met | yes |" in \
         report(tmp_path, ROOT)
+
+
+def test_extracted_core_is_named(tmp_path):
+    write_run(tmp_path, "sim@slow_hot", [("power", "slow_hot", 98.0)])
+    netlists = tmp_path / "sim@slow_hot" / "netlists"
+    netlists.mkdir()
+    (netlists / "sef.spice").write_text("* sef, extracted by Magic\n")
+    assert "| sim | slow_hot | power | 98 | mW | at most 200 | extracted core | met | no |" in \
+        report(tmp_path, ROOT)

@@ -113,28 +113,28 @@ settled from the hold step and the next acquisition has not begun.
 
 ## Levels
 
-DC levels in volts from the whole circuit with the clock running and no input (mean over the last part of
-each phase, schematic, scratch run of the sim stimulus at the conditions named), as track / hold where
-they differ.
+DC levels in volts with the clock running and no input, the mean over the last 30 % of each phase, as
+track / hold where they differ. They come from `make levels` (the levels bench of
+`crossed/aegsampler.toml`, core extracted); the last column is the slow process at 2.75 V and -40 C.
 
 | node | set by | slow 2.25 V -40 C | typical | fast 2.75 V 105 C | slow 2.75 V -40 C |
 |---|---|---|---|---|---|
 | TIA collector, inverter base | vcc - 0.4 | 1.82 | 2.10 | 2.37 | 2.31 |
-| inverter emitters | - VBE | 0.88 | 1.22 | 1.57 | 1.37 |
-| B | vcc - 0.16, hold - 0.29 | 1.99 / 1.61 | 2.27 / 1.81 | 2.55 / 2.05 | 2.47 / 2.02 |
-| H | B - VBE(Q1) | 0.98 / 1.12 | 1.31 / 1.43 | 1.67 / 1.76 | 1.44 / 1.59 |
-| hold cascode base | vcc - 0.33 | 1.86 | 2.14 | 2.43 | 2.36 |
-| hold cascode emitter | - VBE | 1.04 / 0.85 | 1.38 / 1.19 | 1.74 / 1.55 | 1.53 / 1.33 |
-| clock high at Q3, Q4 | vcc - 0.05 - VBE | 1.27 | 1.59 | 1.92 | 1.77 |
-| switch emitters | - VBE | 0.30 | 0.68 | 1.08 | 0.78 |
-| driver emitters | H - VBE | 0.09 / 0.22 | 0.47 / 0.59 | 0.89 / 0.98 | 0.53 / 0.68 |
-| output | vcc - 50 ohm x I | 2.16 / 2.08 | 2.34 / 2.29 | 2.53 / 2.49 | 2.60 / 2.53 |
+| inverter emitters | - VBE | 0.87 | 1.21 | 1.56 | 1.36 |
+| B | vcc - 0.16, hold - 0.29 and the hold-current peaks | 1.97 / 1.42 | 2.26 / 1.68 | 2.54 / 1.98 | 2.44 / 1.85 |
+| H | B - VBE(Q1) | 0.87 / 1.06 | 1.25 / 1.39 | 1.63 / 1.73 | 1.31 / 1.52 |
+| hold cascode base | vcc - 0.33 | 1.86 | 2.14 | 2.42 | 2.35 |
+| hold cascode emitter | - VBE | 1.04 / 0.77 | 1.39 / 1.13 | 1.74 / 1.51 | 1.53 / 1.24 |
+| clock high at Q3, Q4 | vcc - 0.05 - VBE | 1.27 | 1.59 | 1.92 | 1.78 |
+| switch emitters | - VBE | 0.25 | 0.64 | 1.06 | 0.73 |
+| driver emitters | H - VBE | 0.02 / 0.16 | 0.40 / 0.55 | 0.85 / 0.96 | 0.40 / 0.61 |
+| output | vcc - 50 ohm x I | 2.23 / 2.09 | 2.35 / 2.28 | 2.53 / 2.49 | 2.62 / 2.52 |
 
-These levels were taken with RL = 80 ohm and 2 mA inverter tails, before the last change to 65 ohm and
-2.5 mA (which keeps B's DC level and lowers its hold level by 0.07 V less). H sits above its track level
-in hold because the track switch turns off before B has fallen, and Q1 charges H for a few picoseconds.
-At slow, 2.25 V, -40 C the driver's emitters fall to 0.09 V late in track, where its short-channel tails
-carry little current; they recover before the hold reads.
+B falls further in hold than the 0.29 V that the hold current sets, because recharging the switch pair's
+emitter node at each clock crossing draws current peaks through the hold switch. H sits above its track
+level in hold because the track switch turns off before B has fallen and Q1 charges H for a few
+picoseconds. At slow, 2.25 V, -40 C the driver's emitters fall to 0.02 V late in track and sit at 0.16 V
+in hold, where its short-channel tails carry much less than their 4 mA; this is open.
 
 ## Ports
 
