@@ -27,7 +27,7 @@ def held_samples(data_path, image_path):
               ms=3, color="tab:red", label="mid-hold samples")
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("differential (mV)")
-    axes.set_title("held samples, schematic, typical corner, mid-scale trim (sim bench)")
+    axes.set_title("held samples, typical corner, core extracted, mid-scale trim (sim bench)")
     axes.legend(loc="upper right", fontsize=8)
     axes.grid(alpha=0.3)
     figure.tight_layout()

@@ -185,6 +185,14 @@ steps (itl1, gminsteps, srcsteps, gmin) did not help. The nodesets of the other 
 spoiled the ramp's uic start. Fix: the stress bench includes the nodesets and the ramp starts from a
 plain operating point with every source at 0 V instead of uic.
 
+## Planted leaker fault not caught once the Cclk bank was drawn
+
+The planted fault that put the Cclk leakers' gates on gnd patched spice/cclk_bank.sp, but with the bank's
+layout key the benches simulate its extraction, so the first full run with the core extracted read the
+same lv_max with and without the fault and the faults check failed. Fix: the fault is now a patch to
+layout/core.tcl that draws the leakers' gate straps down to the gnd line, rebuilt with make layout; a
+patched copy reads lv_max 1.75 V at typical, -40 C, 2.75 V.
+
 ## Hold-current peaks and saturation with the core extracted (open)
 
 On the extracted core the stress bench reads vce_int_min of 0.078 V at typical, -40 C, 2.75 V and below
@@ -340,8 +348,9 @@ swing changed to 0.25 V.
 
 ## CPU time
 
-`make signoff` (the layout build and `signoff run` of the four configurations, every row, the mismatch
-samples and the three planted faults, the core extracted) took 13 min 46 s of wall time and 91 min 21 s
-of CPU (90 min 33 s user, 48 s system) on 8 cores, from the shell's `time` of that run. The trimmed
-bench with its 16-code trim takes about 3 min of CPU a run on the extracted core, and the track bench,
-which trims first, about as much.
+`.ci/run` on a clean clone (the Python package install, the tests, the layout build and `signoff run` of
+the four configurations: every row, the mismatch samples and the planted faults, the core extracted)
+took 15 min 12 s of wall time and 100 min 6 s of CPU (99 min 11 s user, 55 s system) on 8 cores, from
+the shell's `time` of that run. That run was made before the leaker fault moved into the layout, which
+adds one layout build and six stress runs. The trimmed bench with its 16-code trim takes about 3 min of
+CPU a run on the extracted core, and the track bench, which trims first, about as much.
