@@ -1,9 +1,9 @@
 sef alone, track bandwidth from b to h with the inverter's load and the driver's input
 vvcc vcc 0 {vdd}
 
-* vgn from an lv nMOS diode at 100 uA, 45 units of it in each tail
-iref vcc vgn dc 100u
-xmr vgn vgn 0 0 sg13_lv_nmos w=20u l=1u ng=4 ad=5.8p as=5.8p pd=41u ps=41u
+* tail gate line from one 50 um lv nMOS finger at 0.25 mA, as in the mirror bank
+iref vcc vgn dc 250u
+xmr vgn vgn 0 0 sg13_lv_nmos w=50u l=1u ng=1 ad=14.5p as=14.5p pd=100.6u ps=100.6u
 
 * vhc from the mirror bank's 1 mA sink through the 330 ohm on chip
 ihc vhc 0 dc 1m

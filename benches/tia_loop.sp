@@ -1,7 +1,7 @@
 tia shunt-feedback loop gain, tian's double injection
 vcc vcc 0 {vdd}
 iref vcc iref 100u
-xmb iref vbn vgn vgd vhc vcc 0 mirror_bank
+xmb iref vbn vgn vgd vgt vhc vcc 0 mirror_bank
 
 * 2 x 50 ohm source, ac-coupled; the loop is also run with the input open,
 * where the loop gain is largest
@@ -27,7 +27,7 @@ iinjb 0 outp dc 0 ac 0
 * the sampler itself in track, clock held at the buffer's track levels
 vckt ckt 0 {vdd-0.9}
 vckh ckh 0 {vdd-1.3}
-xsef bp bn hp hn ckt ckh vgn vhc vcc 0 sef
+xsef bp bn hp hn ckt ckh vgt vhc vcc 0 sef
 chp hp 0 50f
 chn hn 0 50f
 

@@ -1,9 +1,9 @@
 .subckt aegsampler inp inn clkp clkn outp outn iref trim3 trim2 trim1 trim0 vcc gnd
 
-xbias iref vbn vgn vgd vhc vcc gnd mirror_bank
+xbias iref vbn vgn vgd vgt vhc vcc gnd mirror_bank
 xtia inp inn tp tn tn tp vbn vcc gnd tia
 xfi tp tn bp bn vbn vcc gnd follower_inverter
-xsef bp bn hp hn ckt ckh vgn vhc vcc gnd sef
+xsef bp bn hp hn ckt ckh vgt vhc vcc gnd sef
 xcclk bp bn hp hn trim0 trim1 trim2 trim3 vbn gnd cclk_bank
 xclk clkp clkn ckt ckh vbn vgn vcc gnd clock_buffer
 xdrv hp hn outp outn vgd vcc gnd driver

@@ -1,4 +1,4 @@
-.subckt mirror_bank iref vbn vgn vgd ihc vcc gnd
+.subckt mirror_bank iref vbn vgn vgd vgt ihc vcc gnd
 
 * iref diodes, one 100 uA unit under an hv level shift
 * the shift sets the copy's cascode gate, so the copy's drain sits at the unit's vgs
@@ -22,6 +22,13 @@ xp1 vbn pd0 vcc vcc sg13_hv_pmos w=400u l=1u ng=40 ad=116p as=116p pd=820u ps=82
 xp2 vgd pd0 vcc vcc sg13_hv_pmos w=160u l=1u ng=16 ad=46p as=46p pd=330u ps=330u
 xmd vgd vgd gnd gnd sg13_lv_nmos w=5u l=0.13u ng=2 ad=1.45p as=1.45p pd=11u ps=11u
 xcd vgd gnd cap_cmim w=10u l=10u
+
+* gate line for the sampler's hold-current tails, 0.25 mA into one 50 um finger
+* the tails are drawn as 50 um fingers, and an lv mirror only holds its ratio between
+* fingers of one width: against the 5 um fingers of the iref diode they carried 8.3 mA
+xp3 vgt pd0 vcc vcc sg13_hv_pmos w=200u l=1u ng=20 ad=58p as=58p pd=412u ps=412u
+xmt vgt vgt gnd gnd sg13_lv_nmos w=50u l=1u ng=1 ad=14.5p as=14.5p pd=100.6u ps=100.6u
+xct vgt gnd cap_cmim w=10u l=10u
 
 * npn reference, 0.5 mA per emitter over 0.5 V of degeneration
 * diode connected, so the tails' base current comes out of it, about 5 % at slow

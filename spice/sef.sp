@@ -33,7 +33,8 @@ xrsn yn gnd gnd rppd w=1u l=31u b=0
 xrhu vcc vhc gnd rppd w=4u l=5.05u b=0
 xchc vhc gnd cap_cmim w=26u l=26u
 
-* i_t1 = 4.5 mA per side, 45 units of the vgn line, 0.29 V across 65 ohm of rl
+* i_t1 = 4.5 mA per side, 18 times the mirror bank's 50 um diode at 0.25 mA, 0.29 V across
+* 65 ohm of rl
 xmtp ep vgn gnd gnd sg13_lv_nmos w=900u l=1u ng=18 ad=171p as=186p pd=906.84u ps=1007.44u
 xmtn en vgn gnd gnd sg13_lv_nmos w=900u l=1u ng=18 ad=171p as=186p pd=906.84u ps=1007.44u
 

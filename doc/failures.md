@@ -193,13 +193,16 @@ same lv_max with and without the fault and the faults check failed. Fix: the fau
 layout/core.tcl that draws the leakers' gate straps down to the gnd line, rebuilt with make layout; a
 patched copy reads lv_max 1.75 V at typical, -40 C, 2.75 V.
 
-## Hold-current peaks and saturation with the core extracted (open)
+## Hold-current tails at 8.3 mA after they were drawn with wide fingers
 
-On the extracted core the stress bench reads vce_int_min of 0.078 V at typical, -40 C, 2.75 V and below
-0.2 V at every one of its twelve points (the schematic gave 0.213 V). The worst device is the hold
-cascode Q5, which now carries 13 mA peaks every period against about 7.5 mA on the schematic. The drawn
-switch-emitter node e carries about 87 fF of wire per side (44 fF to gnd, 36 fF to the tails' gate line),
-and the charge it takes back at each clock crossing is drawn through Q3 and Q5 out of B. Not fixed yet.
+Once the hold-current tails were drawn as 18 fingers of 50 um, the stress bench read vce_int_min of 0.078 V
+at typical, -40 C, 2.75 V and below 0.2 V at all twelve points, the hold cascode Q5 carried 13 mA peaks,
+and the power at typical rose from 107 to 124 mW, on the extracted core and on the schematic alike. An
+operating-point deck showed why: fed from the iref diode (5 um fingers), 900 um of tail in 5 um fingers
+carries 4.82 mA, but in 50 um fingers 8.26 mA, so the lv mirror only holds its ratio between fingers of
+one width. Fix: the tails take their gate from a line of their own, one 50 um finger fed 0.25 mA by the
+mirror bank's p-type turn-around (ratio 18). The stress bench then reads vce_int_min of 0.224 V at worst
+(slow, 105 C, 2.75 V) with the core extracted, and 107.5 mW at typical.
 
 ## Feedthrough drifts at the slow process with the core extracted (open)
 
