@@ -98,8 +98,8 @@ First cut and its repair
      - The inverter pair saturates in hold: the hold current passed through its cascode, so X fell 0.3 V.
      - blocks feedthrough
      - The hold current reaches B through a cascode of its own (Q5); the inverter drives B directly. B's hold
-       signal rose from 12 to 22 dB below the input change to within 5 dB of it. vce_int_min is met on the
-       schematic (0.213 V) and open on the extracted core (0.078 V, Q5).
+       signal rose from 12 to 22 dB below the input change to within 5 dB of it. vce_int_min reads 0.224 V
+       at worst with the core extracted.
      - project row vce_int_min (stress bench)
    * - 13
      - The inverter cascode carried 3.56 mA per emitter averaged over a period at fast.
@@ -110,14 +110,13 @@ First cut and its repair
      - The trim code did not hold over supply (-28.5 dB at slow, 2.75 V, -40 C).
      - blocks feedthrough
      - Rows 12 and 17; the trimmed bench runs at both supply ends and both temperature ends at slow and fast.
-       Met on the schematic; open on the extracted core at the slow process (-22.1 to -27.9 dB, see
-       doc/failures.md).
+       Open on the extracted core at the slow process, 105 C, 2.25 V (-28.1 dB, see doc/failures.md).
      - project rows thd_grid and feedthrough_grid (trimmed bench)
    * - 15
      - The trim range was not centred (typical null at 0011, fast at 0001).
      - costs feedthrough margin
      - A fixed MIM plus binary units that scale whole; with the core extracted the nulls sit at 0111
-       (typical), 1000 (slow) and 0101 (fast) at the trim conditions, and at 0110 to 1100 over the
+       (typical), 1000 (slow) and 0110 (fast) at the trim conditions, and at 0110 to 1101 over the
        mismatch samples.
      - code printed by every trimmed run; block row monotonic (cclk_bank)
    * - 16
@@ -157,7 +156,7 @@ First cut and its repair
      - Bandwidth at slow 105 C had under 1 GHz left and the repair adds capacitance at B.
      - blocks bandwidth
      - RL 65 ohm; the track bench runs the production trim first and reports that code's bandwidth, with
-       the least over all 16 codes printed beside it. Open: 20.6 GHz on the schematic, 18.15 GHz with the
+       the least over all 16 codes printed beside it. Open: 20.6 GHz on the schematic, 17.35 GHz with the
        core extracted at slow, 105 C.
      - row bandwidth
    * - 22

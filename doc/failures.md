@@ -61,8 +61,9 @@ The track bench then took the least bandwidth over all 16 codes, because the row
 whose coupling at the null counts twice at B. The bench now runs the production trim first and reports
 that code's bandwidth, with the least over all codes printed beside it. Second fix: RL = 65 ohm with
 2.5 mA inverter tails, which keeps B's DC drop at 0.16 V and lowers the hold drop to 0.29 V (Q1 stays
-cut off): 20.6 GHz at slow, 105 C at the trimmed code on the schematic. With the core extracted the
-signoff run reads 18.15 GHz there (18.46 at -40 C, 18.53 at 27 C), so the row stays open.
+cut off): 20.6 GHz at slow, 105 C at the trimmed code on the schematic, with the hold-current tails
+then still drawn in 5 um fingers. With the core extracted and the tails' own gate line (below) the
+signoff run reads 17.35 GHz there (17.86 at -40 C, 17.74 at 27 C), so the row stays open.
 
 ## Sample error at slow after the repair
 
@@ -206,10 +207,12 @@ mirror bank's p-type turn-around (ratio 18). The stress bench then reads vce_int
 
 ## Feedthrough drifts at the slow process with the core extracted (open)
 
-The signoff run with the core extracted trims the slow process to code 1000 at 27 C and 2.5 V, where it
-reads -61 dB, but reads -27.9 dB at -40 C, 2.25 V, -24.1 dB at 105 C, 2.25 V and -22.1 dB at 105 C,
-2.75 V with that code (-38.9 dB at -40 C, 2.75 V). The typical corner reads -59.5 dB and the fast
-points -33.3 to -44.8 dB. The cause has not been diagnosed.
+The signoff run with the core extracted trims the slow process to code 1000 at 27 C and 2.5 V and reads
+-33.4 dB at the slow corner (-40 C, 2.25 V), -43.6 dB at -40 C, 2.75 V, -33.3 dB at 105 C, 2.75 V, but
+-28.1 dB at 105 C, 2.25 V with that code. The typical corner reads -52.6 dB and the fast points -38.2 to
+-48.9 dB. Before the tails' gate line was fixed (previous entry), with 8.3 mA of hold current, the same
+points read -27.9, -38.9, -22.1 and -24.1 dB. The cause of the remaining drift at slow and hot has not
+been diagnosed.
 
 # First transistor-level cut
 
@@ -354,6 +357,7 @@ swing changed to 0.25 V.
 `.ci/run` on a clean clone (the Python package install, the tests, the layout build and `signoff run` of
 the four configurations: every row, the mismatch samples and the planted faults, the core extracted)
 took 15 min 12 s of wall time and 100 min 6 s of CPU (99 min 11 s user, 55 s system) on 8 cores, from
-the shell's `time` of that run. That run was made before the leaker fault moved into the layout, which
-adds one layout build and six stress runs. The trimmed bench with its 16-code trim takes about 3 min of
+the shell's `time` of that run, before the leaker fault moved into the layout. The next `make signoff`
+(layout build and the four configurations, the leaker fault rebuilding the layout) took 15 min 42 s of
+wall time and 107 min 13 s of CPU (106 min 17 s user, 56 s system). The trimmed bench with its 16-code trim takes about 3 min of
 CPU a run on the extracted core, and the track bench, which trims first, about as much.
