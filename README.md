@@ -155,11 +155,11 @@ track / hold where they differ. They come from `make levels` (the levels bench o
 | driver emitters | H - VBE | 0.10 / 0.23 | 0.48 / 0.60 | 0.90 / 1.00 | 0.55 / 0.69 |
 | output | vcc - 50 ohm x I | 2.15 / 2.08 | 2.34 / 2.29 | 2.53 / 2.49 | 2.59 / 2.53 |
 
-B falls further in hold than the 0.29 V that the hold current sets, because recharging the switch pair's
-emitter node at each clock crossing draws current peaks through the hold switch. H sits above its track
-level in hold because the track switch turns off before B has fallen and Q1 charges H for a few
-picoseconds. At slow, 2.25 V, -40 C the driver's emitters fall to 0.02 V late in track and sit at 0.16 V
-in hold, where its short-channel tails carry much less than their 4 mA; this is open.
+B falls 0.33 to 0.42 V in hold against the 0.29 V that the mean hold current sets, because recharging
+the switch pair's emitter node at each clock crossing draws current peaks through the hold switch. H
+sits above its track level in hold because the track switch turns off before B has fallen and Q1
+charges H for a few picoseconds. At slow, 2.25 V, -40 C the driver's emitters fall to 0.10 V late in
+track and sit at 0.23 V in hold, where its short-channel tails carry less than their 4 mA; this is open.
 
 ## Ports
 
