@@ -354,10 +354,9 @@ swing changed to 0.25 V.
 
 ## CPU time
 
-`.ci/run` on a clean clone (the Python package install, the tests, the layout build and `signoff run` of
-the four configurations: every row, the mismatch samples and the planted faults, the core extracted)
-took 15 min 12 s of wall time and 100 min 6 s of CPU (99 min 11 s user, 55 s system) on 8 cores, from
-the shell's `time` of that run, before the leaker fault moved into the layout. The next `make signoff`
-(layout build and the four configurations, the leaker fault rebuilding the layout) took 15 min 42 s of
-wall time and 107 min 13 s of CPU (106 min 17 s user, 56 s system). The trimmed bench with its 16-code trim takes about 3 min of
-CPU a run on the extracted core, and the track bench, which trims first, about as much.
+`.ci/run` on a clean clone of the final state (the Python package install, the tests, the layout build
+and `signoff run` of the four configurations: every row, the mismatch samples and the three planted
+faults, the core extracted) took 14 min 24 s of wall time and 94 min 3 s of CPU (93 min 9 s user, 54 s
+system) on 8 cores, from the shell's `time` of that run. It ended SIGNOFF OPEN for aegsampler and
+SIGNOFF PASS for follower_inverter, sef and cclk_bank. The trimmed bench with its 16-code trim takes
+about 3 min of CPU a run on the extracted core, and the track bench, which trims first, about as much.
