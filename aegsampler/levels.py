@@ -31,7 +31,7 @@ def phase_levels(t, clock, wave, period=CLOCK_PERIOD, settle=SETTLE):
     Track runs from a rising clock crossing to the next falling one. Only whole phases
     after settle seconds count.
     """
-    t, (clock, wave) = measure._as_record(t, clock, wave)
+    t, (clock, wave) = measure.as_record(t, clock, wave)
     rising = measure.clock_crossings(t, clock, "rising")
     falling = measure.clock_crossings(t, clock, "falling")
     means = {"track": [], "hold": []}

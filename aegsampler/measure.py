@@ -186,7 +186,7 @@ def read_raw(path, names):
 
 # clock and hold windows
 
-def _as_record(t, *waves):
+def as_record(t, *waves):
     t = np.asarray(t, dtype=float)
     arrays = [np.asarray(wave, dtype=float) for wave in waves]
     for wave in arrays:
@@ -199,7 +199,7 @@ def _as_record(t, *waves):
 
 def clock_crossings(t, clock, edge="falling"):
     """Interpolated zero crossings of the differential clock, falling or rising."""
-    t, (clock,) = _as_record(t, clock)
+    t, (clock,) = as_record(t, clock)
     if edge == "falling":
         index = np.flatnonzero((clock[:-1] > 0) & (clock[1:] <= 0))
     elif edge == "rising":
@@ -227,7 +227,7 @@ def output_delay(t, out, clock, period, points=1000):
     slope's range, is extended back to the hold's floor; that foot is where the
     output starts to acquire again. The delay is the foot less half a period.
     """
-    t, (out, clock) = _as_record(t, out, clock)
+    t, (out, clock) = as_record(t, out, clock)
     crossings = clock_crossings(t, clock)
     middle_first = 0.5 * (t[0] + t[1])
     middle_last = 0.5 * (t[-1] + t[-2])
@@ -275,7 +275,7 @@ def hold_windows(t, clock, period, delay, edge="falling"):
     Each window runs from a falling clock crossing plus the delay for half a
     period. Only windows wholly inside the record are returned.
     """
-    t, (clock,) = _as_record(t, clock)
+    t, (clock,) = as_record(t, clock)
     starts = clock_crossings(t, clock, edge) + delay
     ends = starts + 0.5 * period
     inside = (starts >= t[0]) & (ends <= t[-1])
@@ -284,7 +284,7 @@ def hold_windows(t, clock, period, delay, edge="falling"):
 
 def read_at(t, v, windows, fraction):
     """Linear interpolation of v at the given fraction of each window."""
-    t, (v,) = _as_record(t, v)
+    t, (v,) = as_record(t, v)
     windows = np.asarray(windows, dtype=float).reshape(-1, 2)
     if not 0.0 <= fraction <= 1.0:
         raise MeasurementError(f"read fraction {fraction} is outside 0 to 1")
@@ -303,7 +303,7 @@ def check_hold(t, out, windows, ratio=HOLD_RATIO):
     Outside means the rest of the span from the first window start to the last
     window end. Raises when the ratio is not below the limit.
     """
-    t, (out,) = _as_record(t, out)
+    t, (out,) = as_record(t, out)
     windows = np.asarray(windows, dtype=float).reshape(-1, 2)
     if len(windows) == 0:
         raise MeasurementError("no hold windows to check")
@@ -453,7 +453,7 @@ def power_mw(t, v, i, period):
 
     The current is positive into the circuit.
     """
-    t, (v, i) = _as_record(t, v, i)
+    t, (v, i) = as_record(t, v, i)
     periods = math.floor((t[-1] - t[0]) / period * (1 + 1e-12))
     if periods < 1:
         raise MeasurementError(
@@ -517,7 +517,7 @@ def analyse(t, clock, out, inp, period, frequency, holds=HOLDS, thd=None, source
 
 
 def _analyse(t, clock, out, inp, period, frequency, holds, thd):
-    t, (clock, out, inp) = _as_record(t, clock, out, inp)
+    t, (clock, out, inp) = as_record(t, clock, out, inp)
     delay = output_delay(t, out, clock, period)
     windows = hold_windows(t, clock, period, delay)
     if len(windows) < holds:

@@ -45,8 +45,7 @@ def stop_time(holds):
 
 def deck(header, netlist, runs):
     """runs: list of (code, holds, file name)."""
-    includes = [netlist, ROOT / "spice" / "aegsampler.sp", ROOT / "benches" / "stimulus.sp",
-                ROOT / "benches" / "bias_guess.sp"]
+    includes = [netlist, ROOT / "spice" / "aegsampler.sp", ROOT / "benches" / "stimulus.sp"]
     lines = ["aegsampler trim session", header.rstrip(), *(f".include {path}" for path in includes),
              ".save v(clkp) v(clkn) v(outp) v(outn) v(inp) v(inn)",
              ".options method=trap reltol=1e-4", ".control", "set num_threads=1",

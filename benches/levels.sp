@@ -2,7 +2,6 @@ aegsampler levels, clock running and no input
 .include $ROOT/spice/aegsampler.sp
 
 .include $ROOT/benches/stimulus.sp
-.include $ROOT/benches/bias_guess.sp
 .param ain=0
 
 .options method=trap reltol=1e-4

@@ -43,3 +43,5 @@ cln outn 0 50f
 
 xdut inp inn clkp clkn outp outn iref trim3 trim2 trim1 trim0 vcc 0 aegsampler
 
+* the bias loop's operating point is found more reliably from near its answer
+.nodeset v(xdut.vbn)=1.35 v(xdut.vgn)=0.42 v(xdut.vgd)=0.62 v(xdut.xbias.m0d)=0.42 v(iref)=1.45
