@@ -110,14 +110,17 @@ First cut and its repair
      - The trim code did not hold over supply (-28.5 dB at slow, 2.75 V, -40 C).
      - blocks feedthrough
      - Rows 12 and 17; the trimmed bench runs at both supply ends and both temperature ends at slow and fast.
-       Open on the extracted core at the slow process, 105 C, 2.25 V (-28.1 dB, see doc/failures.md).
+       The miss on the extracted core at the slow process, 105 C, 2.25 V (-28.1 dB) came from the driver:
+       H's common-mode step at each clock edge moved its gain into the hold; 6 mA driver tails fixed it
+       (doc/failures.md).
      - project rows thd_grid and feedthrough_grid (trimmed bench)
    * - 15
      - The trim range was not centred (typical null at 0011, fast at 0001).
      - costs feedthrough margin
-     - A fixed MIM plus binary units that scale whole; with the core extracted the nulls sit at 0111
-       (typical), 1000 (slow) and 0110 (fast) at the trim conditions, and at 0110 to 1101 over the
-       mismatch samples.
+     - A fixed MIM plus binary units that scale whole; with the core extracted the nulls sit at 1001
+       (typical), 1000 (slow) and 1001 (fast) at the trim conditions, and at 1010 to 1101 over the
+       mismatch samples. A scan of all 16 codes at each of the eight grid points (scratch runs of 16
+       holds, core extracted) put the nulls at 0111 to 1011 at fast and 0111 to 1100 at slow.
      - code printed by every trimmed run; block row monotonic (cclk_bank)
    * - 16
      - The track bench's operating point fell back to a transient in 9 of 12 runs.
@@ -156,8 +159,9 @@ First cut and its repair
      - Bandwidth at slow 105 C had under 1 GHz left and the repair adds capacitance at B.
      - blocks bandwidth
      - RL 65 ohm; the track bench runs the production trim first and reports that code's bandwidth, with
-       the least over all 16 codes printed beside it. Open: 20.6 GHz on the schematic, 17.35 GHz with the
-       core extracted at slow, 105 C.
+       the least over all 16 codes printed beside it. With the core extracted that left 17.35 GHz at slow,
+       105 C; 78 fF of peaking MIM across the inverter's degeneration lifts it past 20 GHz
+       (doc/failures.md).
      - row bandwidth
    * - 22
      - A second sinusoidal regressor hides delayed feedthrough.

@@ -3,6 +3,7 @@ set follower_inverter {
     pair_nx 2
     tail_nx 4
     degeneration {w 3 l 0.5}
+    peaking 5
     tail_res {w 2 l 1.19}
     load_res {w 4 l 0.80}
 }
@@ -232,6 +233,28 @@ proc draw_follower_inverter {sizes} {
         rect metal1 [expr {$xt - 0.5}] $by [expr {$xt + 0.5}] -17
         via1 [expr {$xt - 0.5}] -17.5 [expr {$xt + 0.5}] -16.5
     }
+
+    # peaking mims across the degeneration, one each way so that both emitters carry
+    # one bottom plate; stacked on the axis, a above b, each emitter reached by a
+    # Metal2 drop from its bus at x = -+4.5
+    set half [expr {$peaking / 2.0 + 0.6}]
+    set ya [expr {-2.0 - $half}]
+    set yb [expr {$ya - 2 * $half - 1.0}]
+    foreach x {-4.5 4.5} {
+        rect metal2 [expr {$x - 0.5}] [expr {$yb - 0.45}] [expr {$x + 0.5}] 0
+    }
+    mim cpa $peaking 0 $ya
+    mim cpb $peaking 0 $yb
+    # a: top plate to ea, bottom plate to eb
+    stack -4.5 $ya true
+    rect metal6 -4.5 [expr {$ya - 0.82}] 0 [expr {$ya + 0.82}]
+    stack 4.5 $ya
+    rect metal5 $half [expr {$ya - 0.45}] 4.5 [expr {$ya + 0.45}]
+    # b: top plate to eb, bottom plate to ea
+    stack 4.5 $yb true
+    rect metal6 0 [expr {$yb - 0.82}] 4.5 [expr {$yb + 0.82}]
+    stack -4.5 $yb
+    rect metal5 -4.5 [expr {$yb - 0.45}] [expr {-$half}] [expr {$yb + 0.45}]
 
     # rails, vbn line and the substrate tap
     rect metal2 -32 12 32 20

@@ -1,17 +1,22 @@
 .subckt driver hp hn outp outn vgd vcc gnd
 
-* input pair, 0.5 mA per emitter keeps vbe low for the cold hold level
+* input pair, 0.75 mA per emitter keeps vbe low for the cold hold level
 xq1p cp hp ep gnd npn13G2 Nx=8
 xq1n cn hn en gnd npn13G2 Nx=8
 
-* degeneration, 0 dB into 50 ohm
-xre ep en gnd rppd w=4u l=1u b=0
+* degeneration, about 75 ohm for 0 dB into 50 ohm at 6 mA
+xre ep en gnd rppd w=4u l=1.07u b=0
 
 * cascodes, outp is the collector of the hn side
-xq2p outn vcc cp gnd npn13G2 Nx=4
-xq2n outp vcc cn gnd npn13G2 Nx=4
+* six emitters: the short tails reach 9 mA at fast, 105 C, 2.75 V, and with four the
+* collector resistance left 0.196 V of intrinsic vce there
+xq2p outn vcc cp gnd npn13G2 Nx=6
+xq2n outp vcc cn gnd npn13G2 Nx=6
 
-* tails, 4 mA each, 20 times the short-channel diode on vgd
+* tails, 6 mA each, 20 times the short-channel diode on vgd
+* h steps about 0.15 V in common mode at every clock edge, and the emitters' capacitance
+* takes its charge from the tails: at 4 mA that moved the driver's gain for 15 ps into
+* the hold at slow, 105 C, 2.25 V (feedthrough -27.6 dB there), at 6 mA it reads -39.6 dB
 * short channel keeps the tail capacitance near 60 fF, so the zero it puts on the
 * degeneration sits above 50 GHz and needs no cancelling network at the output
 xmp ep vgd gnd gnd sg13_lv_nmos w=100u l=0.13u ng=40 ad=29p as=29p pd=210u ps=210u

@@ -10,6 +10,13 @@ xqb bp inn eb gnd npn13G2 Nx=2
 * degeneration, about 65 ohm between the emitters for 0 dB into rl
 xre ea eb gnd rppd w=3u l=0.5u b=0
 
+* peaking, about 78 fF across the degeneration (two 5 um mims, one each way, so both
+* emitters carry one bottom plate): a zero near 30 GHz against the pole of rl on b,
+* which carries the cclk bank twice; 20 GHz at slow, 105 C needs it, and b's step in
+* hold comes from the hold current, not through the pair, so the hold is unchanged
+xcpa ea eb cap_cmim w=5u l=5u
+xcpb eb ea cap_cmim w=5u l=5u
+
 * tails, 2.5 mA per side, trimmed on vbn
 xta ea vbn ta gnd npn13G2 Nx=4
 xrta ta gnd gnd rppd w=2u l=1.19u b=0

@@ -17,9 +17,9 @@ xm2c ihc iref m2d gnd sg13_hv_nmos w=40u l=0.45u ng=20 ad=12p as=12p pd=92u ps=9
 xp0 pd0 pd0 vcc vcc sg13_hv_pmos w=400u l=1u ng=40 ad=116p as=116p pd=820u ps=820u
 xp1 vbn pd0 vcc vcc sg13_hv_pmos w=400u l=1u ng=40 ad=116p as=116p pd=820u ps=820u
 
-* short-channel gate line for the driver tails, 0.2 mA into a 1/20 diode
+* short-channel gate line for the driver tails, 0.3 mA into a 1/20 diode
 * short tails keep the capacitance on the driver's emitters near 60 fF
-xp2 vgd pd0 vcc vcc sg13_hv_pmos w=160u l=1u ng=16 ad=46p as=46p pd=330u ps=330u
+xp2 vgd pd0 vcc vcc sg13_hv_pmos w=240u l=1u ng=24 ad=69.6p as=69.6p pd=494u ps=494u
 xmd vgd vgd gnd gnd sg13_lv_nmos w=5u l=0.13u ng=2 ad=1.45p as=1.45p pd=11u ps=11u
 xcd vgd gnd cap_cmim w=10u l=10u
 

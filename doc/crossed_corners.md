@@ -26,81 +26,81 @@ whether any ngspice log of the run fell back to a transient operating point.
 | block_cclk_bank | passives_slow | monotonic | 0.8229 | LSB | at least 0.25 | layout | met | no |
 | block_cclk_bank | slow_high_cold | monotonic | 0.8208 | LSB | at least 0.25 | layout | met | no |
 | block_cclk_bank | slow_hot | monotonic | 0.8157 | LSB | at least 0.25 | layout | met | no |
-| block_follower_inverter | fast_cold | bandwidth | 47.25 | GHz | at least 25 | layout | met | no |
-| block_follower_inverter | fast_low_hot | bandwidth | 45.38 | GHz | at least 25 | layout | met | no |
-| block_follower_inverter | passives_fast | bandwidth | 42.3 | GHz | at least 25 | layout | met | no |
-| block_follower_inverter | passives_slow | bandwidth | 42.3 | GHz | at least 25 | layout | met | no |
-| block_follower_inverter | slow_high_cold | bandwidth | 39.88 | GHz | at least 25 | layout | met | no |
-| block_follower_inverter | slow_hot | bandwidth | 37.9 | GHz | at least 25 | layout | met | no |
-| sim | fast_cold | power | 126.5 | mW | at most 200 | extracted core | met | no |
-| sim | fast_cold | function_typical | 0.2179 | LSB | at most 0.5 | extracted core | met | no |
-| sim | fast_cold | function | 0.2179 | LSB | at most 0.5 | extracted core | met | no |
-| sim | fast_low_hot | power | 96.34 | mW | at most 200 | extracted core | met | no |
-| sim | fast_low_hot | function_typical | 0.2361 | LSB | at most 0.5 | extracted core | met | no |
-| sim | fast_low_hot | function | 0.2361 | LSB | at most 0.5 | extracted core | met | no |
-| sim | passives_fast | power | 104.2 | mW | at most 200 | extracted core | met | no |
-| sim | passives_fast | function_typical | 0.2121 | LSB | at most 0.5 | extracted core | met | no |
-| sim | passives_fast | function | 0.2121 | LSB | at most 0.5 | extracted core | met | no |
-| sim | passives_slow | power | 110 | mW | at most 200 | extracted core | met | no |
-| sim | passives_slow | function_typical | 0.2737 | LSB | at most 0.5 | extracted core | met | no |
-| sim | passives_slow | function | 0.2737 | LSB | at most 0.5 | extracted core | met | no |
-| sim | slow_high_cold | power | 120.1 | mW | at most 200 | extracted core | met | no |
-| sim | slow_high_cold | function_typical | 0.1786 | LSB | at most 0.5 | extracted core | met | no |
-| sim | slow_high_cold | function | 0.1786 | LSB | at most 0.5 | extracted core | met | no |
-| sim | slow_hot | power | 88.05 | mW | at most 200 | extracted core | met | no |
-| sim | slow_hot | function_typical | 0.2056 | LSB | at most 0.5 | extracted core | met | no |
-| sim | slow_hot | function | 0.2056 | LSB | at most 0.5 | extracted core | met | no |
+| block_follower_inverter | fast_cold | bandwidth | 87.92 | GHz | at least 25 | layout | met | no |
+| block_follower_inverter | fast_low_hot | bandwidth | 76.07 | GHz | at least 25 | layout | met | no |
+| block_follower_inverter | passives_fast | bandwidth | 67.29 | GHz | at least 25 | layout | met | no |
+| block_follower_inverter | passives_slow | bandwidth | 81.71 | GHz | at least 25 | layout | met | no |
+| block_follower_inverter | slow_high_cold | bandwidth | 71.68 | GHz | at least 25 | layout | met | no |
+| block_follower_inverter | slow_hot | bandwidth | 62.43 | GHz | at least 25 | layout | met | no |
+| sim | fast_cold | power | 137.7 | mW | at most 200 | extracted core | met | no |
+| sim | fast_cold | function_typical | 0.18 | LSB | at most 0.5 | extracted core | met | no |
+| sim | fast_cold | function | 0.18 | LSB | at most 0.5 | extracted core | met | no |
+| sim | fast_low_hot | power | 104.6 | mW | at most 200 | extracted core | met | no |
+| sim | fast_low_hot | function_typical | 0.2174 | LSB | at most 0.5 | extracted core | met | no |
+| sim | fast_low_hot | function | 0.2174 | LSB | at most 0.5 | extracted core | met | no |
+| sim | passives_fast | power | 113.5 | mW | at most 200 | extracted core | met | no |
+| sim | passives_fast | function_typical | 0.2318 | LSB | at most 0.5 | extracted core | met | no |
+| sim | passives_fast | function | 0.2318 | LSB | at most 0.5 | extracted core | met | no |
+| sim | passives_slow | power | 119.4 | mW | at most 200 | extracted core | met | no |
+| sim | passives_slow | function_typical | 0.211 | LSB | at most 0.5 | extracted core | met | no |
+| sim | passives_slow | function | 0.211 | LSB | at most 0.5 | extracted core | met | no |
+| sim | slow_high_cold | power | 130.7 | mW | at most 200 | extracted core | met | no |
+| sim | slow_high_cold | function_typical | 0.2094 | LSB | at most 0.5 | extracted core | met | no |
+| sim | slow_high_cold | function | 0.2094 | LSB | at most 0.5 | extracted core | met | no |
+| sim | slow_hot | power | 95.81 | mW | at most 200 | extracted core | met | no |
+| sim | slow_hot | function_typical | 0.2786 | LSB | at most 0.5 | extracted core | met | no |
+| sim | slow_hot | function | 0.2786 | LSB | at most 0.5 | extracted core | met | no |
 | stress | fast_cold | vce | 1.391 | V | at most 1.6 | extracted core | met | no |
 | stress | fast_cold | veb_reverse | 0.0013 | V | at most 1.0 | extracted core | met | no |
 | stress | fast_cold | lv_max | 1.38 | V | at most 1.65 | extracted core | met | no |
-| stress | fast_cold | vce_int_min | 0.3618 | V | at least 0.2 | extracted core | met | no |
-| stress | fast_cold | ic_emitter_max | 1.682 | mA | at most 3.5 | extracted core | met | no |
+| stress | fast_cold | vce_int_min | 0.3493 | V | at least 0.2 | extracted core | met | no |
+| stress | fast_cold | ic_emitter_max | 1.688 | mA | at most 3.5 | extracted core | met | no |
 | stress | fast_low_hot | vce | 1.162 | V | at most 1.6 | extracted core | met | no |
 | stress | fast_low_hot | veb_reverse | 0.0011 | V | at most 1.0 | extracted core | met | no |
 | stress | fast_low_hot | lv_max | 1.138 | V | at most 1.65 | extracted core | met | no |
-| stress | fast_low_hot | vce_int_min | 0.3083 | V | at least 0.2 | extracted core | met | no |
-| stress | fast_low_hot | ic_emitter_max | 1.555 | mA | at most 3.5 | extracted core | met | no |
+| stress | fast_low_hot | vce_int_min | 0.3073 | V | at least 0.2 | extracted core | met | no |
+| stress | fast_low_hot | ic_emitter_max | 1.559 | mA | at most 3.5 | extracted core | met | no |
 | stress | passives_fast | vce | 1.326 | V | at most 1.6 | extracted core | met | no |
 | stress | passives_fast | veb_reverse | 0.0011 | V | at most 1.0 | extracted core | met | no |
 | stress | passives_fast | lv_max | 1.29 | V | at most 1.65 | extracted core | met | no |
-| stress | passives_fast | vce_int_min | 0.3587 | V | at least 0.2 | extracted core | met | no |
-| stress | passives_fast | ic_emitter_max | 1.417 | mA | at most 3.5 | extracted core | met | no |
-| stress | passives_slow | vce | 1.298 | V | at most 1.6 | extracted core | met | no |
+| stress | passives_fast | vce_int_min | 0.3586 | V | at least 0.2 | extracted core | met | no |
+| stress | passives_fast | ic_emitter_max | 1.42 | mA | at most 3.5 | extracted core | met | no |
+| stress | passives_slow | vce | 1.297 | V | at most 1.6 | extracted core | met | no |
 | stress | passives_slow | veb_reverse | 0.0014 | V | at most 1.0 | extracted core | met | no |
-| stress | passives_slow | lv_max | 1.316 | V | at most 1.65 | extracted core | met | no |
-| stress | passives_slow | vce_int_min | 0.3019 | V | at least 0.2 | extracted core | met | no |
-| stress | passives_slow | ic_emitter_max | 1.697 | mA | at most 3.5 | extracted core | met | no |
+| stress | passives_slow | lv_max | 1.317 | V | at most 1.65 | extracted core | met | no |
+| stress | passives_slow | vce_int_min | 0.3018 | V | at least 0.2 | extracted core | met | no |
+| stress | passives_slow | ic_emitter_max | 1.706 | mA | at most 3.5 | extracted core | met | no |
 | stress | slow_high_cold | vce | 1.422 | V | at most 1.6 | extracted core | met | no |
 | stress | slow_high_cold | veb_reverse | 0.0014 | V | at most 1.0 | extracted core | met | no |
 | stress | slow_high_cold | lv_max | 1.385 | V | at most 1.65 | extracted core | met | no |
 | stress | slow_high_cold | vce_int_min | 0.3353 | V | at least 0.2 | extracted core | met | no |
-| stress | slow_high_cold | ic_emitter_max | 1.573 | mA | at most 3.5 | extracted core | met | no |
-| stress | slow_hot | vce | 1.223 | V | at most 1.6 | extracted core | met | no |
+| stress | slow_high_cold | ic_emitter_max | 1.58 | mA | at most 3.5 | extracted core | met | no |
+| stress | slow_hot | vce | 1.224 | V | at most 1.6 | extracted core | met | no |
 | stress | slow_hot | veb_reverse | 0.0012 | V | at most 1.0 | extracted core | met | no |
-| stress | slow_hot | lv_max | 1.251 | V | at most 1.65 | extracted core | met | no |
+| stress | slow_hot | lv_max | 1.252 | V | at most 1.65 | extracted core | met | no |
 | stress | slow_hot | vce_int_min | 0.2489 | V | at least 0.2 | extracted core | met | no |
-| stress | slow_hot | ic_emitter_max | 1.384 | mA | at most 3.5 | extracted core | met | no |
-| tia_loop | fast_cold | tia_stability | 94.68 | deg | at least 45 | extracted core | met | no |
-| tia_loop | fast_low_hot | tia_stability | 97.21 | deg | at least 45 | extracted core | met | no |
-| tia_loop | passives_fast | tia_stability | 99.83 | deg | at least 45 | extracted core | met | no |
-| tia_loop | passives_slow | tia_stability | 94.08 | deg | at least 45 | extracted core | met | no |
-| tia_loop | slow_high_cold | tia_stability | 96.74 | deg | at least 45 | extracted core | met | no |
-| tia_loop | slow_hot | tia_stability | 99.2 | deg | at least 45 | extracted core | met | no |
-| track | fast_cold | bandwidth | 24.8 | GHz | at least 20 | extracted core | met | no |
+| stress | slow_hot | ic_emitter_max | 1.389 | mA | at most 3.5 | extracted core | met | no |
+| tia_loop | fast_cold | tia_stability | 92.34 | deg | at least 45 | extracted core | met | no |
+| tia_loop | fast_low_hot | tia_stability | 94.62 | deg | at least 45 | extracted core | met | no |
+| tia_loop | passives_fast | tia_stability | 97.6 | deg | at least 45 | extracted core | met | no |
+| tia_loop | passives_slow | tia_stability | 91.73 | deg | at least 45 | extracted core | met | no |
+| tia_loop | slow_high_cold | tia_stability | 94.73 | deg | at least 45 | extracted core | met | no |
+| tia_loop | slow_hot | tia_stability | 96.95 | deg | at least 45 | extracted core | met | no |
+| track | fast_cold | bandwidth | 36.26 | GHz | at least 20 | extracted core | met | no |
 | track | fast_cold | s11 | -24.4 | dB | at most -10 | extracted core | met | no |
-| track | fast_cold | noise | 2.973 | nV/rtHz | at most 8 | extracted core | printed | no |
-| track | fast_low_hot | bandwidth | 23.89 | GHz | at least 20 | extracted core | met | no |
+| track | fast_cold | noise | 2.938 | nV/rtHz | at most 8 | extracted core | printed | no |
+| track | fast_low_hot | bandwidth | 31.41 | GHz | at least 20 | extracted core | met | no |
 | track | fast_low_hot | s11 | -33.32 | dB | at most -10 | extracted core | met | no |
-| track | fast_low_hot | noise | 4.752 | nV/rtHz | at most 8 | extracted core | printed | no |
-| track | passives_fast | bandwidth | 19.55 | GHz | at least 20 | extracted core | **missed** | no |
-| track | passives_fast | s11 | -40.68 | dB | at most -10 | extracted core | met | no |
-| track | passives_fast | noise | 5.622 | nV/rtHz | at most 8 | extracted core | printed | no |
-| track | passives_slow | bandwidth | 22.53 | GHz | at least 20 | extracted core | met | no |
-| track | passives_slow | s11 | -39.47 | dB | at most -10 | extracted core | met | no |
-| track | passives_slow | noise | 3.393 | nV/rtHz | at most 8 | extracted core | printed | no |
-| track | slow_high_cold | bandwidth | 17.74 | GHz | at least 20 | extracted core | **missed** | no |
-| track | slow_high_cold | s11 | -26.8 | dB | at most -10 | extracted core | met | no |
-| track | slow_high_cold | noise | 4.058 | nV/rtHz | at most 8 | extracted core | printed | no |
-| track | slow_hot | bandwidth | 17.35 | GHz | at least 20 | extracted core | **missed** | no |
-| track | slow_hot | s11 | -22.03 | dB | at most -10 | extracted core | met | no |
-| track | slow_hot | noise | 6.266 | nV/rtHz | at most 8 | extracted core | printed | no |
+| track | fast_low_hot | noise | 4.67 | nV/rtHz | at most 8 | extracted core | printed | no |
+| track | passives_fast | bandwidth | 24.82 | GHz | at least 20 | extracted core | met | no |
+| track | passives_fast | s11 | -40.69 | dB | at most -10 | extracted core | met | no |
+| track | passives_fast | noise | 5.526 | nV/rtHz | at most 8 | extracted core | printed | no |
+| track | passives_slow | bandwidth | 35.72 | GHz | at least 20 | extracted core | met | no |
+| track | passives_slow | s11 | -39.83 | dB | at most -10 | extracted core | met | no |
+| track | passives_slow | noise | 3.301 | nV/rtHz | at most 8 | extracted core | printed | no |
+| track | slow_high_cold | bandwidth | 26.14 | GHz | at least 20 | extracted core | met | no |
+| track | slow_high_cold | s11 | -27.02 | dB | at most -10 | extracted core | met | no |
+| track | slow_high_cold | noise | 3.932 | nV/rtHz | at most 8 | extracted core | printed | no |
+| track | slow_hot | bandwidth | 23.52 | GHz | at least 20 | extracted core | met | no |
+| track | slow_hot | s11 | -22.14 | dB | at most -10 | extracted core | met | no |
+| track | slow_hot | noise | 6.032 | nV/rtHz | at most 8 | extracted core | printed | no |

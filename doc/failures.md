@@ -63,7 +63,26 @@ that code's bandwidth, with the least over all codes printed beside it. Second f
 2.5 mA inverter tails, which keeps B's DC drop at 0.16 V and lowers the hold drop to 0.29 V (Q1 stays
 cut off): 20.6 GHz at slow, 105 C at the trimmed code on the schematic, with the hold-current tails
 then still drawn in 5 um fingers. With the core extracted and the tails' own gate line (below) the
-signoff run reads 17.35 GHz there (17.86 at -40 C, 17.74 at 27 C), so the row stays open.
+signoff run reads 17.35 GHz there (17.86 at -40 C, 17.74 at 27 C), so the row stayed open.
+
+Third attempt, with the core extracted. An ac scratch deck at slow, 105 C, code 1000 split the loss at
+20 GHz: 0.25 dB to the TIA, a further 2.15 dB to B, 1.0 dB to H and 0.4 dB to the output (17.35 GHz); the
+schematic of the same deck read 1.6, 0.7 and 0.4 dB (20.18 GHz). The extraction puts about 7 fF of the Cclk
+bank's wiring and 3.5 fF of the other blocks' on each B. Two ways to lift the response were tried:
+
+- Two 4 um MIMs, one each way, across the driver's degeneration: 25.07 GHz in the ac deck with no peaking
+  in magnitude, but the output rang through every hold (2 mV undershoot 12 ps into the hold at
+  typical), and the feedthrough at code 1000 read -20 dB at typical and at slow, 105 C. Rejected.
+- Two 5 um MIMs, one each way, across the inverter pair's degeneration (about 78 fF, a zero near 30 GHz
+  against the pole of RL on B): 23.85 GHz in the ac deck, drawn and extracted, with under 0.015 dB of
+  peaking at any corner. B's step in hold comes from the hold current, not through the pair, and the
+  feedthrough at code 1000 moved by 0.5 dB (-49.9 against -50.4 dB at typical, -28.4 against -27.8 dB at
+  slow, 105 C, 2.25 V; schematic inverter, scratch runs). Kept.
+
+With these and the driver changes below (feedthrough at the slow process, driver cascode), the signoff
+run with the core extracted reads 23.52 GHz at slow, 105 C at the trimmed code 1000, 26.96 GHz at worst
+at typical and 31.05 GHz at fast, and the row is met; make crossed reads 23.52 to 36.26 GHz at the
+crossings (doc/crossed_corners.md).
 
 ## Sample error at slow after the repair
 
@@ -205,14 +224,43 @@ one width. Fix: the tails take their gate from a line of their own, one 50 um fi
 mirror bank's p-type turn-around (ratio 18). The stress bench then reads vce_int_min of 0.224 V at worst
 (slow, 105 C, 2.75 V) with the core extracted, and 107.5 mW at typical.
 
-## Feedthrough drifts at the slow process with the core extracted (open)
+## Feedthrough drifts at the slow process with the core extracted
 
-The signoff run with the core extracted trims the slow process to code 1000 at 27 C and 2.5 V and reads
+The signoff run with the core extracted trimmed the slow process to code 1000 at 27 C and 2.5 V and read
 -33.4 dB at the slow corner (-40 C, 2.25 V), -43.6 dB at -40 C, 2.75 V, -33.3 dB at 105 C, 2.75 V, but
--28.1 dB at 105 C, 2.25 V with that code. The typical corner reads -52.6 dB and the fast points -38.2 to
+-28.1 dB at 105 C, 2.25 V with that code. The typical corner read -52.6 dB and the fast points -38.2 to
 -48.9 dB. Before the tails' gate line was fixed (previous entry), with 8.3 mA of hold current, the same
-points read -27.9, -38.9, -22.1 and -24.1 dB. The cause of the remaining drift at slow and hot has not
-been diagnosed.
+points read -27.9, -38.9, -22.1 and -24.1 dB.
+
+Cause. A scan of codes 0100 to 1100 at slow, 105 C, 2.25 V read -25.7 to -30.8 dB, so no code nulled it.
+Regressing H's differential hold signal and B's on the input in the same way as the output (scratch
+deck, code 1000, core extracted) put H at -39.7 dB there and the output at -27.8 dB: the driver added
+it. With ideal 4 mA sources for the driver's tails the output read -41.0 dB there and -60.2 dB at -40 C.
+H's common mode steps about 0.15 V at every clock edge (the track switch turns off before B has fallen,
+and Q1 charges H), and the driver's emitters follow it; the charge of the emitters' capacitance (the
+short tails' drains and the input pair) comes from the tails, about 0.9 mA against 4 mA, and the short
+tails' current also moves with their drain voltage. The driver's gain settles with H's common mode, 15 ps
+into the hold at slow, 105 C, and the regression reads that settling as coupling.
+
+Attempts, output feedthrough at code 1000 at slow 105 C 2.25 V / slow -40 C 2.25 V / typical (scratch
+runs, core extracted, driver schematic; the first before the inverter's peaking MIMs, the others with
+them):
+
+- tails 200 um at 0.26 um, twice the drain capacitance: -21.9 / -14.7 / -20.8 dB;
+- tails 150 um at 0.13 um: -39.0 / -23.2 / -29.1 dB;
+- 5 mA tails: -33.4 / -37.2 / -66.8 dB;
+- 6 mA tails, with the degeneration lengthened to keep 0 dB: -42.9 / -32.1 / -57.0 dB.
+
+Fix: 6 mA driver tails (the mirror bank's driver diode fed 0.3 mA). With the six-emitter cascodes of the
+next entry, the signoff run with the core extracted trims the slow process to 1000 and reads -38.2 to
+-44.2 dB over the slow grid and -42.9 to -53.2 dB over the fast grid (code 1001), and the row is met.
+
+## Driver cascode near saturation at 6 mA
+
+The first signoff run with the 6 mA driver tails read vce_int_min 0.196 V at fast, 105 C, 2.75 V, at the
+driver's cascode (four emitters, 2.29 mA per emitter, 0.41 V at the pins): the short tails carry about
+9 mA there. Fix: six-emitter cascodes; the stress bench then reads 0.236 V at that point (schematic
+driver, core extracted), with 23.5 GHz left at slow, 105 C in the ac scratch deck.
 
 # First transistor-level cut
 
