@@ -16,7 +16,8 @@ xq2n outp vcc cn gnd npn13G2 Nx=6
 * tails, 6 mA each, 20 times the short-channel diode on vgd
 * h steps about 0.15 V in common mode at every clock edge, and the emitters' capacitance
 * takes its charge from the tails: at 4 mA that moved the driver's gain for 15 ps into
-* the hold at slow, 105 C, 2.25 V (feedthrough -27.6 dB there), at 6 mA it reads -39.6 dB
+* the hold at slow, 105 C, 2.25 V (the signoff run read -28.1 dB of feedthrough there at
+* 4 mA and -38.2 dB at 6 mA, core extracted)
 * short channel keeps the tail capacitance near 60 fF, so the zero it puts on the
 * degeneration sits above 50 GHz and needs no cancelling network at the output
 xmp ep vgd gnd gnd sg13_lv_nmos w=100u l=0.13u ng=40 ad=29p as=29p pd=210u ps=210u

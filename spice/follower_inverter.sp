@@ -12,8 +12,8 @@ xre ea eb gnd rppd w=3u l=0.5u b=0
 
 * peaking, about 78 fF across the degeneration (two 5 um mims, one each way, so both
 * emitters carry one bottom plate): a zero near 30 GHz against the pole of rl on b,
-* which carries the cclk bank twice; 20 GHz at slow, 105 C needs it, and b's step in
-* hold comes from the hold current, not through the pair, so the hold is unchanged
+* which carries the cclk bank twice; 20 GHz at slow, 105 C needs it. b's step in hold
+* comes from the hold current, not through the pair, so that step is not peaked
 xcpa ea eb cap_cmim w=5u l=5u
 xcpb eb ea cap_cmim w=5u l=5u
 

@@ -402,9 +402,11 @@ swing changed to 0.25 V.
 
 ## CPU time
 
-`.ci/run` on a clean clone of the final state (the Python package install, the tests, the layout build
-and `signoff run` of the four configurations: every row, the mismatch samples and the three planted
-faults, the core extracted) took 14 min 24 s of wall time and 94 min 3 s of CPU (93 min 9 s user, 54 s
-system) on 8 cores, from the shell's `time` of that run. It ended SIGNOFF OPEN for aegsampler and
-SIGNOFF PASS for follower_inverter, sef and cclk_bank. The trimmed bench with its 16-code trim takes
-about 3 min of CPU a run on the extracted core, and the track bench, which trims first, about as much.
+`.ci/run` on a clean clone, with the inverter's peaking MIMs, the 6 mA driver tails and the six-emitter
+driver cascodes (the Python package install, the tests, the layout build and `signoff run` of the four
+configurations: every row, the mismatch samples and the three planted faults, the core extracted), took
+9 min 34 s of wall time and 61 min 9 s of CPU (60 min 30 s user, 39 s system) on 8 cores, from the
+shell's `time` of that run. It ended SIGNOFF OPEN for aegsampler and SIGNOFF PASS for follower_inverter,
+sef and cclk_bank. The run before these changes took 14 min 24 s of wall time and 94 min 3 s of CPU.
+The trimmed bench with its 16-code trim takes about 3 min of CPU a run on the extracted core, and the
+track bench, which trims first, about as much.
