@@ -397,8 +397,10 @@ drawn as lv, fails lv_max at 1.77 to 1.86 V.
 
 The clock lines are high for 52.6 % of the period at typical and 53.8 % at slow, against 50 +- 2 %. The
 limiting pair's common emitter moves at twice the clock frequency and lowers the low level near each input
-peak. Not fixed in the first cut; no row reads it directly, and it was not measured again after the clock
-swing changed to 0.25 V.
+peak. Not fixed in the first cut; no row reads it directly. After the clock swing changed to 0.25 V,
+ckt - ckh at the switch pairs was positive for 49.7 to 49.9 % of the period at typical, slow, fast and
+slow 2.75 V -40 C, read over six periods from the levels.dat of `make levels` (core extracted). That bench
+runs without an input, so the effect of the input peaks named above was not measured again.
 
 ## CPU time
 
