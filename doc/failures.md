@@ -238,9 +238,11 @@ deck, code 1000, core extracted) put H at -39.7 dB there and the output at -27.8
 it. With ideal 4 mA sources for the driver's tails the output read -41.0 dB there and -60.2 dB at -40 C.
 H's common mode steps about 0.15 V at every clock edge (the track switch turns off before B has fallen,
 and Q1 charges H), and the driver's emitters follow it; the charge of the emitters' capacitance (the
-short tails' drains and the input pair) comes from the tails, about 0.9 mA against 4 mA, and the short
-tails' current also moves with their drain voltage. The driver's gain settles with H's common mode, 15 ps
-into the hold at slow, 105 C, and the regression reads that settling as coupling.
+short tails' drains and the input pair) comes from the tails, by estimate about 0.9 mA (0.15 V in about
+10 ps on about 60 fF) against 4 mA, and the short tails' current also moves with their drain voltage.
+The driver's gain settles with H's common mode, 15 ps into the hold at slow, 105 C, and the regression
+reads that settling as coupling. H's common-mode step itself is left as it is: the driver now carries
+enough current to follow it.
 
 Attempts, output feedthrough at code 1000 at slow 105 C 2.25 V / slow -40 C 2.25 V / typical (scratch
 runs, core extracted, driver schematic; the first before the inverter's peaking MIMs, the others with
