@@ -4,8 +4,10 @@ CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.
 SIM := build/signoff/aegsampler.sim.sim/spec/sim/typical
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export OMP_NUM_THREADS := 1
+export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: sim test pytest signoff post trim corners crossed levels clean
+.PHONY: sim test pytest signoff post trim model corners crossed levels clean
 
 $(VENV)/.installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -14,7 +16,8 @@ $(VENV)/.installed: requirements.txt
 
 sim: $(VENV)/.installed layout
 	signoff sim $(CONFIG) sim --corner typical
-	python3 -m aegsampler.plots held $(SIM)/sim.dat doc/plots/held_samples.png
+	mkdir -p build/plots
+	python3 -m aegsampler.plots held $(SIM)/sim.dat build/plots/held_samples.png
 
 test: pytest signoff
 
@@ -37,6 +40,9 @@ post: $(VENV)/.installed layout
 
 trim: $(VENV)/.installed layout
 	signoff sim $(CONFIG) trimmed --corner $(CORNER)
+
+model: $(VENV)/.installed layout
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
 corners: $(VENV)/.installed layout
 	@for bench in sim track tia_loop stress trimmed; do \
@@ -73,6 +79,11 @@ crossed: $(VENV)/.installed layout
 		wait; \
 	done
 	python3 -m aegsampler.crossed build/crossed > doc/crossed_corners.md
+
+.PHONY: datasheet
+
+datasheet: $(VENV)/.installed
+	python3 -m aegsampler.datasheet build/signoff/aegsampler doc/datasheet.md
 
 levels: $(VENV)/.installed layout
 	signoff sim crossed/aegsampler.toml levels --corner slow,typical,fast,slow_high_cold --samples 0

@@ -329,20 +329,26 @@ def check_hold(t, out, windows, ratio=HOLD_RATIO):
 
 # figures
 
-def thd_dbc(samples, cycles, harmonics=range(2, 10)):
-    """THD in dBc of a coherent record holding a whole number of input cycles."""
+def _coherent(figure, samples, cycles, fewest):
     samples = np.asarray(samples, dtype=float)
     count = samples.size
-    if samples.ndim != 1 or count < 4:
-        raise MeasurementError(f"THD needs a 1-D record of at least 4 samples, got {samples.shape}")
+    if samples.ndim != 1 or count < fewest:
+        raise MeasurementError(
+            f"{figure} needs a 1-D record of at least {fewest} samples, got {samples.shape}")
     if not np.all(np.isfinite(samples)):
-        raise MeasurementError("THD record holds NaN or inf")
+        raise MeasurementError(f"{figure} record holds NaN or inf")
     if cycles != int(cycles) or not 0 < cycles < count / 2:
         raise MeasurementError(f"{cycles} cycles in {count} samples is not a whole number below N/2")
     cycles = int(cycles)
     if math.gcd(cycles, count) != 1:
         raise MeasurementError(
             f"{cycles} cycles and {count} samples are not coprime, so samples repeat")
+    return samples, count, cycles
+
+
+def thd_dbc(samples, cycles, harmonics=range(2, 10)):
+    """THD in dBc of a coherent record holding a whole number of input cycles."""
+    samples, count, cycles = _coherent("THD", samples, cycles, 4)
 
     bins = set()
     for harmonic in harmonics:
@@ -367,6 +373,25 @@ def thd_dbc(samples, cycles, harmonics=range(2, 10)):
     if distortion <= 0:
         raise MeasurementError("no power at any harmonic, THD is not measurable")
     return 10 * math.log10(distortion / fundamental)
+
+
+def sfdr_db(samples, cycles):
+    """SFDR in dB of a coherent record: the fundamental over the largest other bin, DC left out."""
+    samples, count, cycles = _coherent("SFDR", samples, cycles, 8)
+
+    spectrum = np.fft.rfft(samples)
+    weight = np.full(spectrum.size, 2.0)
+    if count % 2 == 0:
+        weight[-1] = 1.0
+    power = weight * np.abs(spectrum) ** 2 / count ** 2
+
+    fundamental = power[cycles]
+    if fundamental <= 0:
+        raise MeasurementError("no power at the fundamental")
+    spur = float(np.max(np.delete(power[1:], cycles - 1)))
+    if spur <= 0:
+        raise MeasurementError("no power in any bin but the fundamental, SFDR is not measurable")
+    return 10 * math.log10(fundamental / spur)
 
 
 def hold_feedthrough(out_reads, in_reads):
@@ -541,8 +566,15 @@ def _analyse(t, clock, out, inp, period, frequency, holds, thd):
     in_reads = np.column_stack([read_at(t, inp, pins, share) for share in HOLD_READS])
     level_db, sign = hold_feedthrough(out_reads, in_reads)
 
+    middle = read_at(t, out, windows, READ_MID)
+    held_amplitude = fit_sine(pins[:, 0], middle, frequency)[0]
+    input_amplitude = fit_sine(pins[:, 0], read_at(t, inp, pins, 0.0), frequency)[0]
+    if not input_amplitude > 0:
+        raise MeasurementError("the input has no amplitude at the sampling instants")
+
     result = {
         "delay_ps": float(delay * 1e12),
+        "gain_db": 20 * math.log10(held_amplitude / input_amplitude),
         "feedthrough_db": level_db,
         "feedthrough_sign": sign,
         "sample_error_lsb": sample_error_lsb(pins[:, 0], [out_first, out_last], frequency),
@@ -556,6 +588,6 @@ def _analyse(t, clock, out, inp, period, frequency, holds, thd):
             f"{holds} holds span {cycles:.6g} input cycles, not a whole number, so THD "
             "is not coherent")
     if thd is not False and whole:
-        result["thd_dbc"] = thd_dbc(read_at(t, out, windows, READ_MID), round(cycles))
+        result["thd_dbc"] = thd_dbc(middle, round(cycles))
         result["thd78_dbc"] = thd_dbc(read_at(t, out, windows, READ_LATE), round(cycles))
     return result

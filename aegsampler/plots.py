@@ -3,15 +3,34 @@
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import measure
 from .measure import CLOCK_PERIOD
 
+SIZE_IN = (8, 3.6)
+DPI = 100
+HELD_TITLE = "held samples, typical corner, core extracted, mid-scale trim (sim bench)"
+CORNER_COLOURS = {"typical": "tab:blue", "slow": "tab:orange", "fast": "tab:green"}
 
-def held_samples(data_path, image_path):
+
+def pyplot():
     import matplotlib
     matplotlib.use("Agg")
+    matplotlib.rcdefaults()
     import matplotlib.pyplot as plt
+    return plt
 
+
+def save(plt, figure, image_path):
+    # no Software entry, so that the same data give the same bytes
+    figure.tight_layout()
+    figure.savefig(image_path, dpi=DPI, metadata={"Software": None})
+    plt.close(figure)
+
+
+def held_samples(data_path, image_path, title=HELD_TITLE):
+    plt = pyplot()
     waves = measure.read_wrdata(data_path, ["clock", "output", "input"])
     t, clock, output, inp = (waves[name] for name in ("time", "clock", "output", "input"))
     delay = measure.output_delay(t, output, clock, CLOCK_PERIOD)
@@ -20,19 +39,73 @@ def held_samples(data_path, image_path):
     sampled = windows[:, 0] - delay
     shown = t >= windows[0, 0] - CLOCK_PERIOD
 
-    figure, axes = plt.subplots(figsize=(8, 3.6), dpi=100)
+    figure, axes = plt.subplots(figsize=SIZE_IN, dpi=DPI)
     axes.plot(t[shown] * 1e9, inp[shown] * 1e3, color="0.6", lw=0.8, label="input at the pins")
     axes.plot(t[shown] * 1e9, output[shown] * 1e3, color="tab:blue", lw=0.7, label="output")
     axes.plot((sampled + 0.5 * (windows[:, 1] - windows[:, 0])) * 1e9, middle * 1e3, "o",
               ms=3, color="tab:red", label="mid-hold samples")
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("differential (mV)")
-    axes.set_title("held samples, typical corner, core extracted, mid-scale trim (sim bench)")
+    axes.set_title(title, fontsize=10)
     axes.legend(loc="upper right", fontsize=8)
     axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(image_path)
-    plt.close(figure)
+    save(plt, figure, image_path)
+
+
+def track_response(responses, image_path, title):
+    """responses: corner name to (frequency in Hz, gain in dB)."""
+    plt = pyplot()
+    from matplotlib.ticker import FormatStrFormatter
+    figure, axes = plt.subplots(figsize=SIZE_IN, dpi=DPI)
+    for corner, (frequency, gain_db) in responses.items():
+        axes.semilogx(frequency / 1e9, gain_db, lw=1.0, color=CORNER_COLOURS.get(corner), label=corner)
+    axes.xaxis.set_major_formatter(FormatStrFormatter("%g"))
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("gain from the source (dB)")
+    axes.set_title(title, fontsize=10)
+    axes.legend(loc="lower left", fontsize=8)
+    axes.grid(alpha=0.3, which="both")
+    save(plt, figure, image_path)
+
+
+def trim_feedthrough(sweeps, image_path, title):
+    """sweeps: corner name to (16 feedthrough figures in dB, chosen code)."""
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=SIZE_IN, dpi=DPI)
+    codes = np.arange(16)
+    for corner, (figures, chosen) in sweeps.items():
+        colour = CORNER_COLOURS.get(corner)
+        axes.plot(codes, figures, "o-", ms=3, lw=1.0, color=colour, label=corner)
+        axes.plot([chosen], [figures[chosen]], "s", ms=9, mfc="none", mew=1.5, color=colour)
+    axes.plot([], [], "s", ms=9, mfc="none", mew=1.5, color="0.3", label="chosen code")
+    axes.set_xticks(codes)
+    axes.set_xticklabels([format(code, "04b") for code in codes], fontsize=7)
+    axes.set_xlabel("trim[3:0]")
+    axes.set_ylabel("feedthrough (dB)")
+    axes.set_title(title, fontsize=10)
+    axes.legend(loc="lower left", fontsize=8)
+    axes.grid(alpha=0.3)
+    save(plt, figure, image_path)
+
+
+def model_spectrum(frequency, level_dbc, spur, image_path, title):
+    """level_dbc against frequency in Hz; spur is the index of the largest spur."""
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=SIZE_IN, dpi=DPI)
+    floor = max(level_dbc.min() - 10, -160)
+    axes.vlines(frequency / 1e9, floor, np.maximum(level_dbc, floor), lw=0.8, color="tab:blue")
+    sfdr = -level_dbc[spur]
+    axes.axhline(level_dbc[spur], ls="--", lw=0.8, color="tab:red")
+    axes.plot([frequency[spur] / 1e9], [level_dbc[spur]], "o", ms=5, color="tab:red",
+              label=f"largest spur, SFDR {sfdr:.1f} dB")
+    axes.set_xlim(0, frequency[-1] / 1e9)
+    axes.set_ylim(floor, 10)
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("level (dBc)")
+    axes.set_title(title, fontsize=10)
+    axes.legend(loc="upper right", fontsize=8)
+    axes.grid(alpha=0.3)
+    save(plt, figure, image_path)
 
 
 def main(argv):

@@ -67,6 +67,48 @@ def worst(values, sense):
     return max(values) if sense == "max" else min(values)
 
 
+def limit_words(row):
+    if "min" in row and "max" in row:
+        return f"{row['min']} to {row['max']}"
+    if "max" in row:
+        return f"at most {row['max']}"
+    if "min" in row:
+        return f"at least {row['min']}"
+    return "printed"
+
+
+def meets(row, value):
+    """Whether a figure meets its row. A negative figure under a lone positive max is held by its
+    magnitude, as signoff holds it (model_thd prints model less transistors, signed)."""
+    if "min" not in row and row.get("max", 0) > 0 and value < 0:
+        return -value <= row["max"]
+    return ("max" not in row or value <= row["max"]) and ("min" not in row or value >= row["min"])
+
+
+def worst_of_row(row, values):
+    """The figure that is judged: outside the bounds first, then the one nearest a bound."""
+    if not values:
+        return None
+    if "min" in row and "max" in row:
+        middle = 0.5 * (row["min"] + row["max"])
+        return max(values, key=lambda value: abs(value - middle))
+    if "min" not in row and row.get("max", 0) > 0:
+        return max(values, key=abs)
+    return worst(values, "min" if "min" in row and "max" not in row else "max")
+
+
+# figures of the model bench that come from the model itself, or from the model set against the
+# transistors; the fitted parameters are transistor figures
+MODEL_VIEWS = {"model.sfdr_db": "model", "model.thd_error_db": "model against the {core}"}
+
+
+def view_words(row, labels, extracted):
+    core = "extracted core" if extracted and labels == {"schematic"} else ", ".join(sorted(labels))
+    if row.get("figure") in MODEL_VIEWS:
+        return MODEL_VIEWS[row["figure"]].format(core=core)
+    return core
+
+
 def table(rows, values, views=None, extracted=()):
     """Markdown table of every row; a figure labelled schematic counts as the extracted core
     when the run simulated the cells in extracted as Magic extractions."""
@@ -74,13 +116,11 @@ def table(rows, values, views=None, extracted=()):
     lines = ["| row | limit | unit | typical | slow | fast | view | status |",
              "|---|---|---|---|---|---|---|---|"]
     for row in rows:
-        sense = "max" if "max" in row else "min" if "min" in row else "max"
-        limit = f"at most {row['max']}" if "max" in row else f"at least {row['min']}" if "min" in row else "printed"
         cells, figures = [], []
         for corner in CORNERS:
             found = [value for name, where, value in values
                      if name == row["name"] and where.split()[0] == corner]
-            figure = worst(found, sense)
+            figure = worst_of_row(row, found)
             cells.append("" if figure is None else f"{figure:.4g}")
             if figure is not None:
                 figures.append(figure)
@@ -89,13 +129,10 @@ def table(rows, values, views=None, extracted=()):
         elif row.get("stretch"):
             status = "stretch"
         else:
-            bound = row.get(sense)
-            figure = worst(figures, sense)
-            status = "met" if (figure <= bound if sense == "max" else figure >= bound) else "**unmet**"
+            status = "met" if all(meets(row, figure) for figure in figures) else "**unmet**"
         labels = views.get(row["name"], set())
-        if extracted and labels == {"schematic"}:
-            labels = {"extracted core"}
-        view = ", ".join(sorted(labels))
+        view = view_words(row, labels, extracted) if labels else ""
+        limit = limit_words(row)
         lines.append(f"| {row['name']} | {limit} | {row.get('unit', '')} | " + " | ".join(cells)
                      + f" | {view} | {status} |")
     return "\n".join(lines)

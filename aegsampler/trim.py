@@ -39,11 +39,11 @@ def header_at(header, temp, vdd):
     return re.sub(r"^\.param vdd=.*$", f".param vdd={vdd}", header, flags=re.M)
 
 
-def stop_time(holds):
-    return (SETTLE_PERIODS + holds + 1) * CLOCK_PERIOD
+def stop_time(holds, settle=SETTLE_PERIODS):
+    return (settle + holds + 1) * CLOCK_PERIOD
 
 
-def deck(header, netlist, runs):
+def deck(header, netlist, runs, settle=SETTLE_PERIODS):
     """runs: list of (code, holds, file name)."""
     includes = [netlist, ROOT / "spice" / "aegsampler.sp", ROOT / "benches" / "stimulus.sp"]
     lines = ["aegsampler trim session", header.rstrip(), *(f".include {path}" for path in includes),
@@ -52,7 +52,7 @@ def deck(header, netlist, runs):
              "set wr_singlescale", "set wr_vecnames"]
     for code, holds, name in runs:
         lines += [f"alterparam {key}={value}" for key, value in bits(code).items()]
-        lines += ["reset", f"tran 0.25p {stop_time(holds) * 1e9:.5f}n 0 0.5p",
+        lines += ["reset", f"tran 0.25p {stop_time(holds, settle) * 1e9:.5f}n 0 0.5p",
                   "let clock = v(clkp)-v(clkn)", "let output = v(outp)-v(outn)",
                   "let input = v(inp)-v(inn)", f"wrdata {name} clock output input", "destroy all"]
     lines += [".endc", ".end", ""]
@@ -115,6 +115,7 @@ def main():
     print(f"code = {code}")
     print(f"thd_dbc = {trimmed['thd_dbc']:.2f}")
     print(f"thd78_dbc = {trimmed['thd78_dbc']:.2f}")
+    print(f"gain_db = {trimmed['gain_db']:.3f}")
     print(f"feedthrough_db = {trimmed['feedthrough_db']:.2f}")
     print(f"feedthrough_untrimmed_db = {untrimmed['feedthrough_db']:.2f}")
     print(f"sample_error_trimmed_lsb = {trimmed['sample_error_lsb']:.3f}")

@@ -83,6 +83,7 @@ reset
 ac dec 40 100meg 100g
 let gain = (v(outp)-v(outn))/v(sp,sn)
 let gain_db = db(gain)
+wrdata track_response.dat gain_db
 meas ac gain_lf_db find gain_db at=1g
 let target = gain_lf_db - 3
 meas ac bandwidth_hz when gain_db=target fall=1

@@ -214,3 +214,18 @@ Found in simulation
      - costs function at slow and saturation margin
      - 0.25 V of clock swing at the switch pairs, 4.5 mA of hold current.
      - rows function and vce_int_min
+   * - S7
+     - The 64 holds of the trimmed bench start 8 periods in, while the input's coupling capacitors still
+       carry a decaying offset of about 0.8 mV (2 ns time constant). Its skirt reaches -48.7 dBc in bin 1,
+       where harmonic 5 folds, so THD read -44.19 dBc at typical against -46.11 dBc once settled.
+     - hides THD margin, and blocks model_thd
+     - The model bench starts its 64 holds 160 periods in. The trimmed bench keeps its short start, so its
+       THD rows read low by about 2 dB at typical.
+     - row model_thd (model bench); doc/failures.md
+   * - S8
+     - The output acquires over about 15 ps after the sine clock turns the switch pair on, which is not
+       one exponential: a one-pole fit read 7 to 43 GHz with the fitted part of the track window.
+     - blocks the model's track pole
+     - The track pole is the one whose model comes closest to the whole output waveform, with the output
+       allowed a lag of its own.
+     - tests/test_model.py; the model bench's fitted pole

@@ -100,6 +100,13 @@ def test_ideal_sampler(pole):
     assert result["thd_dbc"] < -100
 
 
+@pytest.mark.parametrize("scale", [1.0, 0.5, 2.0])
+def test_held_gain(scale):
+    record = dict(cached_sampler(pole=0.5e-12))
+    record["out"] = scale * record["out"]
+    assert run(record)["gain_db"] == pytest.approx(20 * math.log10(scale), abs=0.05)
+
+
 @pytest.mark.parametrize("pole", POLES)
 @pytest.mark.parametrize("sign", [1, -1])
 def test_planted_feedthrough(pole, sign):

@@ -1,8 +1,8 @@
 import pytest
 
 from aegsampler.measure import MeasurementError
-from aegsampler.results import (BEGIN, END, extracted_cells, read_values, replace_table, table,
-                                worst)
+from aegsampler.results import (BEGIN, END, extracted_cells, limit_words, meets, read_values,
+                                replace_table, table, view_words, worst, worst_of_row)
 
 ROWS = [{"name": "thd", "max": -34, "unit": "dBc"}, {"name": "bandwidth", "min": 20, "unit": "GHz"}]
 
@@ -68,3 +68,29 @@ def test_extracted_cells_and_their_view(tmp_path):
     assert lines[2].endswith("| schematic | met |")
     with pytest.raises(MeasurementError, match="no netlists folder"):
         extracted_cells(tmp_path / "absent")
+
+
+@pytest.mark.parametrize("values", [[-0.5, -3.0], [-3.0, -0.5]])
+def test_signed_figure_under_a_positive_max_is_held_by_its_magnitude(values):
+    row = {"name": "model_thd", "figure": "model.thd_error_db", "max": 2}
+    assert meets(row, -1.5) and meets(row, 1.5)
+    assert not meets(row, -2.5) and not meets(row, 2.5)
+    assert worst_of_row(row, values) == -3.0
+    assert meets({"name": "thd", "max": -34}, -44.0)
+
+
+@pytest.mark.parametrize("values", [[2.5, -40.0, 20.0], [20.0, -40.0, 2.5]])
+def test_two_sided_row_takes_the_figure_furthest_out(values):
+    row = {"name": "droop", "figure": "model.droop_mv_per_ns", "min": -31, "max": 31}
+    assert worst_of_row(row, values) == -40.0
+    assert not meets(row, -40.0) and meets(row, 20.0)
+    assert limit_words(row) == "-31 to 31"
+
+
+def test_model_figures_name_their_view():
+    labels = {"schematic"}
+    assert view_words({"figure": "model.sfdr_db"}, labels, ["sef"]) == "model"
+    assert view_words({"figure": "model.thd_error_db"}, labels, ["sef"]) == \
+        "model against the extracted core"
+    assert view_words({"figure": "model.droop_mv_per_ns"}, labels, ["sef"]) == "extracted core"
+    assert view_words({"figure": "trimmed.thd_dbc"}, labels, []) == "schematic"

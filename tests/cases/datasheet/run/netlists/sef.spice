@@ -1,0 +1,3 @@
+* sef, extracted by Magic
+.subckt sef a b
+.ends

@@ -1,0 +1,3 @@
+* tia
+.subckt tia a b
+.ends

@@ -1,0 +1,132 @@
+import shutil
+import struct
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from synthetic import sampler  # noqa: E402
+
+from aegsampler.datasheet import build, collect, render  # noqa: E402
+from aegsampler.measure import MeasurementError  # noqa: E402
+
+CASE = Path(__file__).resolve().parent / "cases" / "datasheet"
+CONFIGS = (CASE / "spec.toml",)
+README = CASE / "README.md"
+
+
+@pytest.fixture(scope="module")
+def held_wave():
+    wave = sampler(periods=72, step=0.25e-12)
+    return np.column_stack([wave["t"], wave["clock"], wave["out"], wave["inp"]])
+
+
+@pytest.fixture
+def run(tmp_path, held_wave):
+    folder = tmp_path / "run"
+    shutil.copytree(CASE / "run", folder)
+    sim = folder / "spec" / "sim" / "typical" / "sim.dat"
+    sim.parent.mkdir(parents=True)
+    np.savetxt(sim, held_wave, header="time clock output input", comments="")
+    return folder
+
+
+def sheet_of(run):
+    return render(collect(run, CONFIGS, README)).splitlines()
+
+
+def line_of(lines, start):
+    found = [line for line in lines if line.startswith(start)]
+    assert len(found) == 1, f"{len(found)} lines start with {start!r}"
+    return found[0]
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_min_typ_max_and_corners_land_in_their_columns(run, reverse):
+    values = run / "spec" / "values.csv"
+    head, *records = values.read_text().splitlines()
+    values.write_text("\n".join([head, *(records[::-1] if reverse else records)]) + "\n")
+    lines = sheet_of(run)
+    assert line_of(lines, "| bandwidth | at least") == (
+        "| bandwidth | at least 20 | 22 | 28.25 | 36 | GHz | slow, 2.25 V, 105 C | met |")
+    assert line_of(lines, "| s11 | at most") == (
+        "| s11 | at most -10 | -42 | -40 | -22 | dB | slow, 2.25 V, 105 C | met |")
+    assert line_of(lines, "| bandwidth | 26 to") == (
+        "| bandwidth | 26 to 30.5 | 22 to 25 | 31 to 36 | GHz | extracted core | signoff run, track bench |")
+    assert line_of(lines, "| thd | at most") == "| thd | at most -34 | -45.5 | -44 | -42.5 | dBc | fast, 2.75 V, 105 C | met |"
+
+
+def test_unmet_unmeasured_and_stretch_rows_are_marked(run):
+    lines = sheet_of(run)
+    assert line_of(lines, "| feedthrough_grid | at most").endswith("| **unmet** |")
+    assert line_of(lines, "| feedthrough_grid | –").startswith("| feedthrough_grid | – | -40 to -28.5 | -45 |")
+    assert line_of(lines, "| vce | at most").endswith(
+        "| – | – | – | V | – | **not measured**, pending: the stress bench is not built yet |")
+    assert line_of(lines, "| sfdr | at least").endswith("| met (stretch) |")
+    assert line_of(lines, "| feedthrough_untrimmed | printed").endswith("| printed (stretch) |")
+    assert line_of(lines, "| model_thd | 0.1 |").endswith(
+        "| model against the extracted core | signoff run, model bench |")
+
+
+def test_gain_spread_and_binary_codes(run):
+    lines = sheet_of(run)
+    assert ("The gain spreads over 0.600 dB, from 0.700 dB (slow, 2.25 V, 105 C) to 1.300 dB "
+            "(fast, 2.75 V, 105 C).") in lines
+    assert lines.count("| slow | 2.25 | -40 | – | 1000 | 0.800 |") == 1
+    assert line_of(lines, "| typical | – | 1 |") == "| typical | – | 1 | 1001 |"
+    assert line_of(lines, "| slow | – |") == "| slow | – | 3 | 1000 |"
+    assert line_of(lines, "| typical | 1 |") == "| typical | 1 | 1 | 1101 |"
+    assert line_of(lines, "| typical | 2.5 | 105 |") == "| typical | 2.5 | 105 | 1001 | -5.100 |"
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda run: (run / "spec" / "values.csv").unlink(), "values.csv: no such file"),
+    (lambda run: edit(run / "spec" / "trimmed" / "slow" / "command.log", "gain_db = 0.800\n", ""),
+     "slow/command.log: no gain_db line"),
+    (lambda run: edit(run / "spec" / "trimmed" / "fast" / "command.log", "gain_db = 1.300", "gain_db = 1.3 dB"),
+     "not understood"),
+    (lambda run: edit(run / "spec" / "trimmed" / "fast" / "command.log", "gain_db = 1.300", "gain_db = nan"),
+     "not finite"),
+    (lambda run: edit(run / "spec" / "track" / "fast" / "command.log", "trim 0011", "trim 0010"),
+     "printed twice"),
+    (lambda run: edit(run / "spec" / "values.csv", "s11,slow temp=27", "s11,slow temp=warm"), "not a number"),
+    (lambda run: edit(run / "report.json", '"spec.bandwidth": 22.0', '"spec.bandwidth": 23.0'),
+     "not from the same run"),
+    (lambda run: edit(run / "spec" / "track" / "slow" / "track_response.dat", "5.00000000e+09 ", "5.0e9 x "),
+     "3 fields"),
+    (lambda run: shutil.rmtree(run / "spec" / "model"), "no model bench folder"),
+])
+def test_missing_or_garbled_inputs_fail(run, change, message):
+    change(run)
+    with pytest.raises(MeasurementError, match=message):
+        collect(run, CONFIGS, README)
+
+
+def test_two_builds_are_byte_identical(run, tmp_path):
+    output = tmp_path / "doc" / "datasheet.md"
+    with pytest.raises(MeasurementError, match="layout.png"):
+        build(run, output, CONFIGS, README)
+    (tmp_path / "doc" / "plots").mkdir(parents=True, exist_ok=True)
+    (tmp_path / "doc" / "plots" / "layout.png").write_bytes(b"\x89PNG\r\n\x1a\n")
+
+    build(run, output, CONFIGS, README)
+    images = sorted((tmp_path / "doc" / "plots").glob("*.png"))
+    first = [output.read_bytes(), *(image.read_bytes() for image in images)]
+    build(run, output, CONFIGS, README)
+    assert [output.read_bytes(), *(image.read_bytes() for image in images)] == first
+    assert len(images) == 5
+    for image in images:
+        if image.name != "layout.png":
+            assert struct.unpack(">II", image.read_bytes()[16:24]) == (800, 360)
+    text = output.read_text()
+    assert text.splitlines()[2].startswith("This file is generated by `make datasheet`")
+    assert "](plots/track_response.png)" in text

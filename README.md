@@ -39,9 +39,10 @@ trim unless marked. The table is rewritten by `make post`.
 | function_typical | at most 0.5 | LSB | 0.1876 |  |  | extracted core | met |
 | function | at most 0.5 | LSB | 0.1876 | 0.2207 | 0.2374 | extracted core | met |
 | tia_stability | at least 45 | deg | 93.57 | 94.81 | 92.34 | extracted core | met |
-| model_thd | at most 2 | dB |  |  |  |  | not measured |
+| model_thd | at most 2 | dB | -0.11 |  |  | model against the extracted core | met |
 | noise | at most 8 | nV/rtHz | 4.177 | 3.832 | 4.653 | extracted core | stretch |
-| sfdr | at least 38 | dB |  |  |  |  | not measured |
+| sfdr | at least 38 | dB | 46.22 |  |  | model | stretch |
+| droop | -31 to 31 | mV/ns | 2.563 |  |  | extracted core | met |
 | lv_max | at most 1.65 | V | 1.351 | 1.35 | 1.38 | extracted core | met |
 | thd_grid | at most -34 | dBc |  | -43.72 | -42.49 | extracted core | met |
 | feedthrough_grid | at most -30 | dB |  | -38.16 | -42.88 | extracted core | met |
@@ -54,8 +55,8 @@ and temperature with that code. The trim picks code 1001 at typical, 1000 at slo
 1010 to 1101 over the five mismatch samples at typical (extracted core, signoff run). The track bench
 trims first in the same way and reports the trimmed code's bandwidth; the least bandwidth over all 16
 codes is printed beside it. Noise is an estimate from .noise, referred to the input pins with noiseless
-source resistors, because ngspice has no periodic noise analysis. The model rows are not built yet;
-`signoff/pending` lists them.
+source resistors, because ngspice has no periodic noise analysis. model_thd, sfdr and droop come from
+the model bench at typical (see Model below).
 
 The row list, the corners and the locked limits are in `signoff/aegsampler.limits.toml` and
 `signoff/corners.toml`, copied from the project's lock. `signoff/pending` lists every row that is not
@@ -67,6 +68,7 @@ met and every part that is not built yet, with its reason. The project adds rows
 | vce_int_min | stress | at least 0.2 V | no npn13G2 saturates while it conducts: pin Vce less Ic (rcx + rci) of its model card, at vdd 2.25 and 2.75 by -40 and 105 C |
 | ic_emitter_max | stress | at most 3.5 mA | period-mean collector current per emitter, NPN13G2_ICMAX of the process specification, bipolar parameters |
 | thd_grid, feedthrough_grid | trimmed | -34 dBc, -30 dB | the trim code found at 27 C and 2.5 V holds at both supply and both temperature ends, slow and fast processes |
+| droop | model | -31 to 31 mV/ns | the fitted hold droop at typical; 31 mV/ns moves the held value by 1/8 LSB over the 25 ps hold |
 
 Each drawn block has its own configuration of kind analog (`signoff/follower_inverter.toml`,
 `signoff/sef.toml`, `signoff/cclk_bank.toml`) with zero DRC errors in the kit's deck, an LVS match and
@@ -82,19 +84,23 @@ everything that failed is on the pending list. The project writes no checker of 
 judges.
 
 The macro holds no clocked logic, so it has no OpenROAD flow, no logic bench and no logic fault.
-Three planted faults are run by the faults checks: a circuit slip in the mirror bank (its copy cascode
-drawn as an lv device) and a layout slip in the Cclk bank (the leakers' gate straps drawn down to gnd),
-both caught by lv_max in `signoff/aegsampler.toml`, and a layout slip in `signoff/cclk_bank.toml` (the
-Cclk cross-couplings drawn straight, caught by its LVS). The circuit fault that moves a model figure comes
-with the model.
+Four planted faults are run by the faults checks:
+
+| fault | kind | configuration | caught by |
+|---|---|---|---|
+| the mirror bank's copy cascode drawn as an lv device | circuit | aegsampler | lv_max |
+| the driver's input pair resized on one side only, so that side's hold node leaks more | circuit, moves a model figure | aegsampler | droop |
+| the Cclk bank's leaker gate straps drawn down to gnd | layout | aegsampler | lv_max |
+| the Cclk cross-couplings drawn straight | layout | cclk_bank | LVS |
 
 ## Running it
 
-On a machine with the kit (`$PDK_ROOT/ihp-sg13g2`), ngspice, Magic, KLayout's Python module
-(`$PYTHON_EXE`) and signoff, these two commands do all the set-up. The first draws the core and runs the
-whole circuit at typical, writing `doc/plots/held_samples.png`; the second runs the Python tests and then
-`signoff run` on every configuration in `signoff/`, and fails on `SIGNOFF FAIL` or `ERROR`, or when a log
-of the track or tia_loop bench shows that an operating point fell back to a transient.
+On a machine with the kit (`$PDK_ROOT/ihp-sg13g2`), ngspice, Icarus Verilog, Magic, KLayout's Python
+module (`$PYTHON_EXE`) and signoff, these two commands do all the set-up. The first draws the core and
+runs the whole circuit at typical, writing `build/plots/held_samples.png`; the second runs the Python
+tests and then `signoff run` on every configuration in `signoff/`, and fails on `SIGNOFF FAIL` or
+`ERROR`, or when a log of the track or tia_loop bench shows that an operating point fell back to a
+transient.
 
 ```
 make sim
@@ -108,10 +114,13 @@ Both create `build/venv` with the packages of `requirements.txt` on first use. F
 | `make layout` | draws follower_inverter, sef and cclk_bank with `layout/core.tcl` into `build/layout/` |
 | `make post` | `signoff run` with the core extracted and the TIA and driver schematic, then rewrites the results table above |
 | `make trim CORNER=slow` | the production trim at that corner's process, 27 C and 2.5 V, and the trimmed figures at the corner |
+| `make model CORNER=typical` | the model bench at that corner: production trim, the transient, the fit and the Icarus runs |
+| `make datasheet` | writes `doc/datasheet.md` and its plots from the last `signoff run` of `signoff/aegsampler.toml` |
 | `make corners` | every bench at every corner, one by one |
 | `make crossed` | each bench once at the crossed corners of `crossed/corners.toml`, written to `doc/crossed_corners.md` |
 
-CI runs `.ci/run`, which installs what is missing and calls `make test`.
+CI runs `.ci/run`, which installs what is missing (Icarus Verilog included) and calls `make test`, then
+runs `make datasheet` and fails if `doc/datasheet.md` comes out different from the committed one.
 
 ## Blocks
 
@@ -133,6 +142,35 @@ finds each hold window at the output from the clock-to-output delay, takes THD f
 at 50 % of the window, and takes feedthrough as the regression of the output's change since 50 % of the
 window on the input's change at the pins, over seven reads from 50 % to 80 %, where the output has
 settled from the hold step and the next acquisition has not begun.
+
+## Model
+
+`model/aegsampler.sv` is a real-number SystemVerilog model of the macro for the ADC's own simulations.
+Its ports are `clk` (track while 1, sampling on the falling edge; x or z counts as track), `vin` and
+`vout` (both differential, in volts). In track, `vout` follows GAIN (vin + THIRD_ORDER vin^3) through one
+pole at TRACK_POLE. At the falling edge it keeps its value, and through the hold it adds FEEDTHROUGH times
+the input's change since the edge and DROOP times the time since the edge.
+
+The model bench (`python3 -m aegsampler.model`, or `make model CORNER=...`) runs the production trim at
+the corner's process, then one transient of the whole circuit at the corner with that code: 160 clock
+periods for the input's coupling capacitors to settle, then 64 holds of the 4.0625 GHz input. The five
+parameters are fitted from that record:
+
+| parameter | unit | fitted from | typical |
+|---|---|---|---|
+| GAIN | V/V | the reads from 50 % to 80 % of each hold, by least squares with the third order, the model driven by the source's tone at the pins | 1.140 |
+| TRACK_POLE | Hz | the pole whose model comes closest to the whole output waveform, track and hold, with the output allowed a lag of its own | 31.69 GHz |
+| FEEDTHROUGH | V/V | the hold-feedthrough regression of `aegsampler/measure.py`, with its sign | -9.55e-4 |
+| DROOP | V/s | the slope of the hold change common to every hold, after the feedthrough | 2.56e6 |
+| THIRD_ORDER | 1/V^2 | the held samples' third harmonic, in the same least squares as the gain | -2.004 |
+
+The model then runs in Icarus: 64 mid-hold samples of 13 cycles, whose THD is compared with the
+transistors' THD from the same transient, and 1024 samples of 209 cycles (4.08 GHz) for SFDR. The
+typical column above and these figures come from `signoff sim signoff/aegsampler.toml model --corner
+typical` with the core extracted: transistor THD -46.11 dBc, model THD -46.22 dBc (thd_error_db -0.11
+dB), SFDR 46.22 dB, in 2 min 21 s of CPU. The trimmed bench reads THD -44.19 dBc for the same circuit
+and code, because its holds start 8 periods in, while the coupling capacitors' decaying offset still
+puts a skirt of about -49 dBc into the low bins where harmonic 5 folds (doc/failures.md).
 
 ## Levels
 

@@ -264,6 +264,40 @@ driver's cascode (four emitters, 2.29 mA per emitter, 0.41 V at the pins): the s
 9 mA there. Fix: six-emitter cascodes; the stress bench then reads 0.236 V at that point (schematic
 driver, core extracted), with 23.5 GHz left at slow, 105 C in the ac scratch deck.
 
+## Model THD against a start-up skirt
+
+The first model-bench runs compared the model with the trimmed bench's record at typical (code 1001, core
+extracted), whose 64 holds start 8 periods in. That record read THD -44.19 dBc, of which harmonic 3 was
+-46.45 dBc and harmonic 5 -48.69 dBc. The other bins showed the cause: a smooth skirt from DC (bin 1
+-48.7, bin 2 -54.4, bin 3 -57.9 dBc) and -61 dBc either side of the fundamental. The input's mean at the
+pins fell from -1.88 to -0.38 mV over the record, a 2.0 ns decay from the 20 pF coupling capacitors,
+because a sine that starts at zero phase still leaves them A/(wRC), about 2 % of the amplitude, away from
+their steady charge. A model with a third order only could not follow that, and read about 2 dB low.
+
+Starting the source and the clock at 90 degrees made it far worse (THD -13.2 dBc), because the operating
+point charges the capacitors to the source's value at time zero (entry "Decaying offset from the input
+source phase" below). Waiting 160 periods (8 ns) before the 64 holds leaves no skirt: bin 1 at -78 dBc,
+THD -46.11 dBc, all of it harmonic 3. Fix: the model bench settles for 160 periods, at 40 s of ngspice CPU
+for its transient. The trimmed bench keeps its 8-period start, so its THD rows read about 2 dB
+pessimistic at typical.
+
+## Track pole of the model
+
+The model's track pole was fitted three ways from the same typical transient (code 1001, core extracted).
+
+1. One exponential for each track window's acquisition, on a tone common to every window. The pole
+   followed the part of the window fitted: 10.5 GHz from 10 % to 80 %, 23.4 GHz from 20 % to 80 % and
+   35.3 GHz from 30 % to 80 %. Two runs of the same circuit that differed only in their stop time read
+   25.9 and 23.0 GHz from 20 % to 90 %. The output stays flat for about 4 ps after the acquisition's
+   foot, while the sine clock turns the switch pair on, and then moves over about 15 ps, which is not one
+   exponential.
+2. The model closest to the whole output waveform, track and hold, with the model's hold windows pinned
+   to the clock-to-output delay. It ran to 4.7 GHz with a gain of 2.13, which keeps the model's output
+   still through the 4 ps that the transistors' output waits.
+3. As 2, with the output allowed a lag of its own against the model. It reads 31.74 and 31.69 GHz on the
+   two runs with a lag of 4.8 ps, and gives the model's THD within 0.2 dB of the transistors'. This is
+   the fit in `aegsampler/model.py`.
+
 # First transistor-level cut
 
 
