@@ -14,9 +14,9 @@ import numpy as np
 
 from . import plots
 from .measure import CLOCK_PERIOD, INPUT_FREQUENCY, MeasurementError
+from .model import SETTLE_PERIODS as MODEL_SETTLE
 from .results import (extracted_cells, limit_words, meets, read_values, rows_of, view_words,
                       worst_of_row)
-from .model import SETTLE_PERIODS as MODEL_SETTLE
 from .trim import ROOT, code_name
 from .trim import SETTLE_PERIODS as TRIM_SETTLE
 

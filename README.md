@@ -168,7 +168,8 @@ The model then runs in Icarus: 64 mid-hold samples of 13 cycles, whose THD is co
 transistors' THD from the same transient, and 1024 samples of 209 cycles (4.08 GHz) for SFDR. The
 typical column above and these figures come from `signoff sim signoff/aegsampler.toml model --corner
 typical` with the core extracted: transistor THD -46.11 dBc, model THD -46.22 dBc (thd_error_db -0.11
-dB), SFDR 46.22 dB, in 2 min 21 s of CPU. The trimmed bench reads THD -44.19 dBc for the same circuit
+dB), SFDR 46.22 dB, in 2 min 24 s of CPU. `make model` at slow and fast reads thd_error_db -0.71 and -0.04
+dB, and SFDR 51.54 and 44.46 dB (`signoff sim`, core extracted). The trimmed bench reads THD -44.19 dBc for the same circuit
 and code, because its holds start 8 periods in, while the coupling capacitors' decaying offset still
 puts a skirt of about -49 dBc into the low bins where harmonic 5 folds (doc/failures.md).
 

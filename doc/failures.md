@@ -440,6 +440,13 @@ runs without an input, so the effect of the input peaks named above was not meas
 
 ## CPU time
 
+`.ci/run` on a clean clone with the model bench, its planted fault and the datasheet check took 13 min 29
+s of wall time and 71 min 17 s of CPU (70 min 33 s user, 45 s system) on 8 cores, from the shell's `time`
+of that run. Every configuration ended SIGNOFF PASS. The model bench at typical printed cpu_s = 174 in
+its command log (production trim, the 225-period transient, the fit and three Icarus runs), and its run
+under the planted driver fault 141. A `signoff sim` of the model bench at typical alone took 2 min 24 s.
+The paragraphs below are from before the model.
+
 `.ci/run` on a clean clone, with the inverter's peaking MIMs, the 6 mA driver tails and the six-emitter
 driver cascodes (the Python package install, the tests, the layout build and `signoff run` of the four
 configurations: every row, the mismatch samples and the three planted faults, the core extracted), took
