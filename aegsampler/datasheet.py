@@ -13,7 +13,7 @@ from typing import NamedTuple
 import numpy as np
 
 from . import plots
-from .measure import CLOCK_PERIOD, INPUT_FREQUENCY, MeasurementError
+from .measure import CLOCK_PERIOD, INPUT_FREQUENCY, MeasurementError, power_spectrum
 from .model import SETTLE_PERIODS as MODEL_SETTLE
 from .results import (extracted_cells, limit_words, meets, read_values, rows_of, view_words,
                       worst_of_row)
@@ -504,10 +504,7 @@ def spectrum_dbc(samples, cycles, source):
     count = samples.size
     if not 0 < cycles < count / 2:
         raise MeasurementError(f"{source}: {cycles} cycles in {count} samples")
-    power = np.abs(np.fft.rfft(samples)) ** 2
-    if count % 2 == 0:
-        # one-sided spectrum: the Nyquist bin has no mirror image
-        power[-1] /= 2
+    power = power_spectrum(samples)
     if int(np.argmax(power[1:])) + 1 != cycles:
         raise MeasurementError(f"{source}: the largest tone is not at bin {cycles}")
     level = 10 * np.log10(np.maximum(power, power[cycles] * 1e-24) / power[cycles])

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from .measure import MeasurementError
+from .model import check_parameters
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model" / "aegsampler.sv"
@@ -25,26 +26,6 @@ OVERRIDES = {
 STARTUP_OVERRIDES = ("gain", "track_pole_hz", "third_order_per_v2")
 SAMPLES_FILE = "samples.txt"
 TIMEOUT = 600
-
-
-def _values(parameters):
-    if set(parameters) != set(OVERRIDES):
-        missing = sorted(set(OVERRIDES) - set(parameters))
-        unknown = sorted(set(parameters) - set(OVERRIDES))
-        raise MeasurementError(
-            f"model parameters must be exactly {', '.join(OVERRIDES)} "
-            f"(missing {missing or 'none'}, unknown {unknown or 'none'})")
-    values = {}
-    for name in OVERRIDES:
-        try:
-            values[name] = float(parameters[name])
-        except (TypeError, ValueError) as error:
-            raise MeasurementError(f"model parameter {name} = {parameters[name]!r} is not a number") from error
-        if not math.isfinite(values[name]):
-            raise MeasurementError(f"model parameter {name} is {values[name]}, not finite")
-    if not values["track_pole_hz"] > 0:
-        raise MeasurementError(f"the track pole must be positive, not {values['track_pole_hz']} Hz")
-    return values
 
 
 def _tool(name):
@@ -105,7 +86,7 @@ def run_samples(parameters, folder, samples, cycles, amplitude, settle=16):
     The sine has `cycles` periods in `samples` clock periods and peaks at `amplitude` volts.
     Each sample is read in the middle of a hold, from the hold of period `settle` on.
     """
-    values = _values(parameters)
+    values = check_parameters(parameters)
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     if samples != int(samples) or samples < 1:
@@ -156,7 +137,7 @@ def run_startup(folder, parameters=None, model=None):
     folder.mkdir(parents=True, exist_ok=True)
     overrides = {}
     if parameters is not None:
-        values = _values(parameters)
+        values = check_parameters(parameters)
         overrides = {OVERRIDES[name]: values[name] for name in STARTUP_OVERRIDES}
     model = MODEL if model is None else Path(model)
     image = _compile(folder, "startup_tb", [model, STARTUP_BENCH], overrides)

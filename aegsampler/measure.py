@@ -329,6 +329,20 @@ def check_hold(t, out, windows, ratio=HOLD_RATIO):
 
 # figures
 
+def power_spectrum(samples):
+    """One-sided power of each bin of a record, as the mean square of that bin's tone.
+
+    DC is weighted as a tone, so its bin reads twice its mean square; no figure reads it."""
+    samples = np.asarray(samples, dtype=float)
+    count = samples.size
+    spectrum = np.fft.rfft(samples)
+    weight = np.full(spectrum.size, 2.0)
+    if count % 2 == 0:
+        # the Nyquist bin has no mirror image
+        weight[-1] = 1.0
+    return weight * np.abs(spectrum) ** 2 / count ** 2
+
+
 def _coherent(figure, samples, cycles, fewest):
     samples = np.asarray(samples, dtype=float)
     count = samples.size
@@ -360,16 +374,11 @@ def thd_dbc(samples, cycles, harmonics=range(2, 10)):
             raise MeasurementError(f"harmonic {harmonic} aliases onto the fundamental")
         bins.add(place)
 
-    spectrum = np.fft.rfft(samples)
-
-    def power(place):
-        weight = 1.0 if 2 * place == count else 2.0
-        return weight * abs(spectrum[place]) ** 2 / count ** 2
-
-    fundamental = power(cycles)
+    power = power_spectrum(samples)
+    fundamental = power[cycles]
     if fundamental <= 0:
         raise MeasurementError("no power at the fundamental")
-    distortion = sum(power(place) for place in bins)
+    distortion = sum(power[place] for place in bins)
     if distortion <= 0:
         raise MeasurementError("no power at any harmonic, THD is not measurable")
     return 10 * math.log10(distortion / fundamental)
@@ -377,14 +386,9 @@ def thd_dbc(samples, cycles, harmonics=range(2, 10)):
 
 def sfdr_db(samples, cycles):
     """SFDR in dB of a coherent record: the fundamental over the largest other bin, DC left out."""
-    samples, count, cycles = _coherent("SFDR", samples, cycles, 8)
+    samples, _, cycles = _coherent("SFDR", samples, cycles, 8)
 
-    spectrum = np.fft.rfft(samples)
-    weight = np.full(spectrum.size, 2.0)
-    if count % 2 == 0:
-        weight[-1] = 1.0
-    power = weight * np.abs(spectrum) ** 2 / count ** 2
-
+    power = power_spectrum(samples)
     fundamental = power[cycles]
     if fundamental <= 0:
         raise MeasurementError("no power at the fundamental")

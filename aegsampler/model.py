@@ -10,13 +10,11 @@ import json
 import math
 import os
 import resource
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import measure, trim
 from .measure import CLOCK_PERIOD, HOLD_READS, INPUT_FREQUENCY, MeasurementError
 
 NAMES = ("gain", "track_pole_hz", "feedthrough", "droop_v_per_s", "third_order_per_v2")
@@ -30,9 +28,16 @@ WORST_RESIDUAL = 0.02
 
 def check_parameters(parameters):
     missing = [name for name in NAMES if name not in parameters]
-    if missing:
-        raise MeasurementError(f"model parameters lack {', '.join(missing)}")
-    values = {name: float(parameters[name]) for name in NAMES}
+    unknown = sorted(set(parameters) - set(NAMES))
+    if missing or unknown:
+        raise MeasurementError(f"model parameters lack {', '.join(missing) or 'none'} and hold "
+                               f"unknown {', '.join(unknown) or 'none'}")
+    values = {}
+    for name in NAMES:
+        try:
+            values[name] = float(parameters[name])
+        except (TypeError, ValueError) as error:
+            raise MeasurementError(f"model parameter {name} = {parameters[name]!r} is not a number") from error
     if not all(math.isfinite(value) for value in values.values()):
         raise MeasurementError(f"a model parameter is not finite: {values}")
     if not values["track_pole_hz"] > 0:
@@ -164,7 +169,7 @@ def _fit(t, clock, out, inp, period, frequency, holds):
     read_times = (edges[:, None] + shares[None, :] * span).ravel()
     observed = out_reads.ravel()
     amplitude_in, phase_in, offset_in = measure.fit_sine(grid, np.interp(grid, t, inp), frequency)
-    observed_phase = measure.fit_sine(read_times, observed, frequency)[1]
+    amplitude, observed_phase, _ = measure.fit_sine(read_times, observed, frequency)
 
     def tone(shift):
         return offset_in + amplitude_in * np.sin(2 * np.pi * frequency * (grid - shift) + phase_in)
@@ -214,7 +219,6 @@ def _fit(t, clock, out, inp, period, frequency, holds):
     gain = linear_gain - compression * cubic
     if not gain > 0:
         raise MeasurementError(f"the fitted gain is {gain:.4g}, not positive")
-    amplitude = measure.fit_sine(read_times, observed, frequency)[0]
     if rms > WORST_RESIDUAL * amplitude:
         raise MeasurementError(
             f"the model leaves {rms * 1e3:.3g} mV rms of the hold reads unexplained, more than "
@@ -239,7 +243,7 @@ SFDR_SAMPLES, SFDR_CYCLES = 1024, 209
 
 
 def main():
-    from . import icarus, trim
+    from . import icarus
 
     env = trim.environment()
     folder = Path(env["SIGNOFF_DIR"])
@@ -289,8 +293,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasurementError, OSError, subprocess.SubprocessError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    trim.command(main)

@@ -22,7 +22,11 @@ def pyplot():
     return plt
 
 
-def save(plt, figure, image_path):
+def save(plt, figure, axes, image_path, title, legend, grid="major"):
+    axes.set_title(title, fontsize=10)
+    axes.legend(loc=legend, fontsize=8)
+    axes.grid(alpha=0.3, which=grid)
+
     # no Software entry, so that the same data give the same bytes
     figure.tight_layout()
     figure.savefig(image_path, dpi=DPI, metadata={"Software": None})
@@ -46,10 +50,7 @@ def held_samples(data_path, image_path, title=HELD_TITLE):
               ms=3, color="tab:red", label="mid-hold samples")
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("differential (mV)")
-    axes.set_title(title, fontsize=10)
-    axes.legend(loc="upper right", fontsize=8)
-    axes.grid(alpha=0.3)
-    save(plt, figure, image_path)
+    save(plt, figure, axes, image_path, title, "upper right")
 
 
 def track_response(responses, image_path, title):
@@ -62,10 +63,7 @@ def track_response(responses, image_path, title):
     axes.xaxis.set_major_formatter(FormatStrFormatter("%g"))
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("gain from the source (dB)")
-    axes.set_title(title, fontsize=10)
-    axes.legend(loc="lower left", fontsize=8)
-    axes.grid(alpha=0.3, which="both")
-    save(plt, figure, image_path)
+    save(plt, figure, axes, image_path, title, "lower left", grid="both")
 
 
 def trim_feedthrough(sweeps, image_path, title):
@@ -82,10 +80,7 @@ def trim_feedthrough(sweeps, image_path, title):
     axes.set_xticklabels([format(code, "04b") for code in codes], fontsize=7)
     axes.set_xlabel("trim[3:0]")
     axes.set_ylabel("feedthrough (dB)")
-    axes.set_title(title, fontsize=10)
-    axes.legend(loc="lower left", fontsize=8)
-    axes.grid(alpha=0.3)
-    save(plt, figure, image_path)
+    save(plt, figure, axes, image_path, title, "lower left")
 
 
 def model_spectrum(frequency, level_dbc, spur, image_path, title):
@@ -102,10 +97,7 @@ def model_spectrum(frequency, level_dbc, spur, image_path, title):
     axes.set_ylim(floor, 10)
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("level (dBc)")
-    axes.set_title(title, fontsize=10)
-    axes.legend(loc="upper right", fontsize=8)
-    axes.grid(alpha=0.3)
-    save(plt, figure, image_path)
+    save(plt, figure, axes, image_path, title, "upper right")
 
 
 def main(argv):

@@ -4,12 +4,10 @@ The trim runs at the trim conditions as in the trimmed bench; benches/track.sp t
 runs at the corner's own conditions with that code, and its figures are printed."""
 
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 from .measure import MeasurementError
-from .trim import ROOT, environment, production_trim, run_ngspice
+from .trim import ROOT, command, environment, production_trim, run_ngspice
 
 FIGURES = ("bandwidth_ghz", "bandwidth_all_codes_ghz", "gain_lf_db", "s11_db", "noise_nv_rthz")
 TEMPLATE = ROOT / "benches" / "track.sp"
@@ -64,8 +62,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasurementError, OSError, subprocess.SubprocessError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    command(main)

@@ -121,9 +121,14 @@ def main():
     print(f"sample_error_trimmed_lsb = {trimmed['sample_error_lsb']:.3f}")
 
 
-if __name__ == "__main__":
+def command(entry):
+    """Run a command bench's main, and exit non-zero with the reason when it cannot measure."""
     try:
-        main()
+        entry()
     except (MeasurementError, OSError, subprocess.SubprocessError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+if __name__ == "__main__":
+    command(main)
