@@ -55,10 +55,16 @@ corners: $(VENV)/.installed layout
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
+LAYOUT_BLOCKS := $(basename $(notdir $(filter-out layout/shapes.tcl,$(wildcard layout/*.tcl))))
+
+# one magic run a block
 layout:
 	mkdir -p build/layout
-	PYTHON_EXE=$(PYTHON_EXE) magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; exit 1)
-	@grep -h 'EXTBlock' build/layout/magic.log
+	@for block in $(LAYOUT_BLOCKS); do \
+		PYTHON_EXE=$(PYTHON_EXE) magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$block.tcl \
+			> build/layout/$$block.log 2>&1 || { tail -20 build/layout/$$block.log; echo "layout of $$block failed"; exit 1; }; \
+		grep -h 'EXTBlock' build/layout/$$block.log; \
+	done
 
 CROSSED_BENCHES := aegsampler:tia_loop aegsampler:track aegsampler:stress aegsampler:sim \
 	follower_inverter:block_follower_inverter cclk_bank:block_cclk_bank

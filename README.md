@@ -111,7 +111,7 @@ Both create `build/venv` with the packages of `requirements.txt` on first use. F
 
 | target | what it does |
 |---|---|
-| `make layout` | draws follower_inverter, sef and cclk_bank with `layout/core.tcl` into `build/layout/` |
+| `make layout` | draws every block that has a script in `layout/` (one Magic Tcl file a block, sharing `layout/shapes.tcl`) into `build/layout/` |
 | `make post` | `signoff run` with the core extracted and the TIA and driver schematic, then rewrites the results table above |
 | `make trim CORNER=slow` | the production trim at that corner's process, 27 C and 2.5 V, and the trimmed figures at the corner |
 | `make model CORNER=typical` | the model bench at that corner: production trim, the transient, the fit and the Icarus runs |

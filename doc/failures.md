@@ -155,7 +155,7 @@ the wrong way, and 1.2 um puts typical and slow at 1000 and fast at 0111 (trimme
 
 ## Layout traps
 
-Each was met while drawing the core with `layout/core.tcl` and fixed there; `signoff run` of each block's
+Each was met while drawing the core with the layout scripts and fixed there; `signoff run` of each block's
 configuration now ends SIGNOFF PASS.
 
 - Magic's cap_cmim generator raises a MIM under 2 um to 2 um unless wmin and lmin are given (1.14 um),
@@ -210,7 +210,7 @@ plain operating point with every source at 0 V instead of uic.
 The planted fault that put the Cclk leakers' gates on gnd patched spice/cclk_bank.sp, but with the bank's
 layout key the benches simulate its extraction, so the first full run with the core extracted read the
 same lv_max with and without the fault and the faults check failed. Fix: the fault is now a patch to
-layout/core.tcl that draws the leakers' gate straps down to the gnd line, rebuilt with make layout; a
+layout/cclk_bank.tcl that draws the leakers' gate straps down to the gnd line, rebuilt with make layout; a
 patched copy reads lv_max 1.75 V at typical, -40 C, 2.75 V.
 
 ## Hold-current tails at 8.3 mA after they were drawn with wide fingers
