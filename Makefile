@@ -57,12 +57,15 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 LAYOUT_BLOCKS := $(basename $(notdir $(filter-out layout/shapes.tcl,$(wildcard layout/*.tcl))))
 
-# one magic run a block
+# one magic run a block; magic exits 0 after a Tcl error, so its log is read too
 layout:
 	mkdir -p build/layout
 	@for block in $(LAYOUT_BLOCKS); do \
+		rm -f build/layout/$$block.gds; \
 		PYTHON_EXE=$(PYTHON_EXE) magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$block.tcl \
 			> build/layout/$$block.log 2>&1 || { tail -20 build/layout/$$block.log; echo "layout of $$block failed"; exit 1; }; \
+		if grep -qi 'error' build/layout/$$block.log || [ ! -s build/layout/$$block.gds ]; then \
+			grep -i -m5 'error' build/layout/$$block.log; echo "layout of $$block failed"; exit 1; fi; \
 		grep -h 'EXTBlock' build/layout/$$block.log; \
 	done
 

@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-CELLS = ["follower_inverter", "sef", "cclk_bank"]
+CELLS = ["tia", "follower_inverter", "sef", "cclk_bank", "clock_buffer", "driver", "mirror_bank"]
 GDS = Path("build/layout")
 GAP_UM = 10.0
 WIDTH_PX = 1400

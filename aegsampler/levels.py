@@ -52,6 +52,15 @@ def phase_levels(t, clock, wave, period=CLOCK_PERIOD, settle=SETTLE):
     return float(np.mean(means["track"])), float(np.mean(means["hold"]))
 
 
+def least_level(t, wave, settle=SETTLE):
+    """Least value of the wave after settle seconds."""
+    t, (wave,) = measure.as_record(t, wave)
+    keep = t >= settle
+    if np.count_nonzero(keep) < 2:
+        raise MeasurementError(f"no record after {settle * 1e9:.2f} ns")
+    return float(np.min(wave[keep]))
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -61,6 +70,10 @@ def main():
         track, hold = phase_levels(waves["time"], waves["clock"], waves[column])
         print(f"{name}_track_v = {track:.3f}")
         print(f"{name}_hold_v = {hold:.3f}")
+
+    # the driver's emitters are its short-channel tails' drains
+    least = least_level(waves["time"], waves[NODES["driver_emitter"]])
+    print(f"driver_emitter_least_v = {least:.3f}")
 
 
 if __name__ == "__main__":

@@ -45,7 +45,8 @@ def stop_time(holds, settle=SETTLE_PERIODS):
 
 def deck(header, netlist, runs, settle=SETTLE_PERIODS):
     """runs: list of (code, holds, file name)."""
-    includes = [netlist, ROOT / "spice" / "aegsampler.sp", ROOT / "benches" / "stimulus.sp"]
+    includes = [netlist, ROOT / "spice" / "aegsampler.sp", ROOT / "benches" / "stimulus.sp",
+                ROOT / "spice" / "wire_loads.sp"]
     lines = ["aegsampler trim session", header.rstrip(), *(f".include {path}" for path in includes),
              ".save v(clkp) v(clkn) v(outp) v(outn) v(inp) v(inn)",
              ".options method=trap reltol=1e-4", ".control", "set num_threads=1",

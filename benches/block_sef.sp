@@ -1,9 +1,8 @@
 sef alone, track bandwidth from b to h with the inverter's load and the driver's input
 vvcc vcc 0 {vdd}
 
-* tail gate line from one 50 um lv nMOS finger at 0.25 mA, as in the mirror bank
-iref vcc vgn dc 250u
-xmr vgn vgn 0 0 sg13_lv_nmos w=50u l=1u ng=1 ad=14.5p as=14.5p pd=100.6u ps=100.6u
+* the mirror bank's 0.25 mA into the tails' own diode
+iref vcc igt dc 250u
 
 * vhc from the mirror bank's 1 mA sink through the 330 ohm on chip
 ihc vhc 0 dc 1m
@@ -19,7 +18,7 @@ vbn sn bm dc 0 ac 0.5 180
 rbp sp bp 80
 rbn sn bn 80
 
-xdut bp bn hp hn ckt ckh vgn vhc vcc 0 sef
+xdut bp bn hp hn ckt ckh igt vhc vcc 0 sef
 
 * the driver's input, about 30 fF a side
 clp hp 0 30f

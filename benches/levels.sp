@@ -2,6 +2,7 @@ aegsampler levels, clock running and no input
 .include $ROOT/spice/aegsampler.sp
 
 .include $ROOT/benches/stimulus.sp
+.include $ROOT/spice/wire_loads.sp
 .param ain=0
 
 .options method=trap reltol=1e-4

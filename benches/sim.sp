@@ -2,6 +2,7 @@ aegsampler whole circuit, mid-scale trim, 64 holds at 20 GS/s
 .include $ROOT/spice/aegsampler.sp
 
 .include $ROOT/benches/stimulus.sp
+.include $ROOT/spice/wire_loads.sp
 
 .save v(clkp) v(clkn) v(outp) v(outn) v(inp) v(inn) i(vvcc)
 * gear stalls on breakpoints such as the stop time in the hbt models, trapezoidal does not

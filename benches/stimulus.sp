@@ -9,21 +9,30 @@ vvcc vcc 0 pwl(0 {vdd*(1-powerup)} {tramp} {vdd})
 iref vcc iref pwl(0 {100u*(1-powerup)} {tiref} {100u*(1-powerup)} {tiref+10n} 100u)
 rirefsrc vcc iref 1meg
 
+* each coupling capacitor starts with the voltage that the running sine leaves on it at
+* t = 0, so that the record carries no offset decaying over its 2 ns time constant: a step
+* of that voltage in series, at the first step, for 100 ohm of loop against 20 pF
+.func steady(f) {100/(2*3.14159265*f*20e-12)/(10000+(1/(2*3.14159265*f*20e-12))**2)}
+
 * input, 2 x 50 ohm, 400 mVpp open-circuit differential
 vsp sp 0 dc 0 sin(0 {ain} {fin} {tsignal})
 vsn sn 0 dc 0 sin(0 {-ain} {fin} {tsignal})
 rsp sp sp1 50
 rsn sn sn1 50
-ccp sp1 inp 20p
-ccn sn1 inn 20p
+vsp0 sp1 sp2 pwl(0 {ain*steady(fin)*(1-powerup)} 0.1p 0)
+vsn0 sn1 sn2 pwl(0 {-ain*steady(fin)*(1-powerup)} 0.1p 0)
+ccp sp2 inp 20p
+ccn sn2 inn 20p
 
 * clock, 800 mVpp open-circuit differential for 400 mVpp at the pins
 vkp kp 0 dc 0 sin(0 {aclk} {fclk} {tsignal})
 vkn kn 0 dc 0 sin(0 {-aclk} {fclk} {tsignal})
 rkp kp kp1 50
 rkn kn kn1 50
-ckp kp1 clkp 20p
-ckn kn1 clkn 20p
+vkp0 kp1 kp2 pwl(0 {aclk*steady(fclk)*(1-powerup)} 0.1p 0)
+vkn0 kn1 kn2 pwl(0 {-aclk*steady(fclk)*(1-powerup)} 0.1p 0)
+ckp kp2 clkp 20p
+ckn kn2 clkn 20p
 
 * trim pins from the vddl logic level, which ramps with the supply
 vt3 t3 0 pwl(0 {b3*vddl*(1-powerup)} {tramp} {b3*vddl})
@@ -44,4 +53,4 @@ cln outn 0 50f
 xdut inp inn clkp clkn outp outn iref trim3 trim2 trim1 trim0 vcc 0 aegsampler
 
 * the bias loop's operating point is found more reliably from near its answer
-.nodeset v(xdut.vbn)=1.35 v(xdut.vgn)=0.42 v(xdut.vgd)=0.62 v(xdut.xbias.m0d)=0.42 v(iref)=1.45
+.nodeset v(xdut.vbn)=1.35 v(xdut.xbias.m0d)=0.42 v(iref)=1.45

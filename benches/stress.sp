@@ -5,6 +5,7 @@ aegsampler device stress, power-up from 0 V then clock and input
 * operating point at vdd with the clock and the input running
 * trim 1111 couples every unit, the worst case for the midpoints
 .include $ROOT/benches/stimulus.sp
+.include $ROOT/spice/wire_loads.sp
 .param powerup=1 tsignal={10u*powerup}
 .param b3=1 b2=1 b1=1 b0=1
 

@@ -1,7 +1,9 @@
 tia shunt-feedback loop gain, tian's double injection
 vcc vcc 0 {vdd}
 iref vcc iref 100u
-xmb iref vbn vgn vgd vgt vhc vcc 0 mirror_bank
+xmb iref vbn vbp igd igt vhc vcc 0 mirror_bank
+* the driver's diode, which the driver holds, as a plain load on its line
+rigd igd 0 2k
 
 * 2 x 50 ohm source, ac-coupled; the loop is also run with the input open,
 * where the loop gain is largest
@@ -13,12 +15,12 @@ rsn sn pn {rsrc}
 ccp pp inp 1n
 ccn pn inn 1n
 
-xtia inp inn outp outn fa fb vbn vcc 0 tia
+xtia inp inn outp outn fa fb vbp vcc 0 tia
 
 * loop break, joined as in the top netlist; the sources stay at 0 V and ac 0 until injected
 vfba outn fa dc 0
 vfbb outp fb dc 0
-xfi outp outn bp bn vbn vcc 0 follower_inverter
+xfi outp outn bp bn vbp vcc 0 follower_inverter
 
 * current injection at the collector side of each break
 iinja 0 outn dc 0 ac 0
@@ -27,12 +29,12 @@ iinjb 0 outp dc 0 ac 0
 * the sampler itself in track, clock held at the buffer's track levels
 vckt ckt 0 {vdd-0.9}
 vckh ckh 0 {vdd-1.3}
-xsef bp bn hp hn ckt ckh vgt vhc vcc 0 sef
+xsef bp bn hp hn ckt ckh igt vhc vcc 0 sef
 chp hp 0 50f
 chn hn 0 50f
 
 .option reltol=1e-4 method=gear
-.nodeset v(vbn)=1.35 v(xmb.m0d)=0.42 v(vgn)=0.42 v(vgd)=0.62 v(iref)=1.45 v(xmb.pd0)={vdd-0.9} v(outp)={vdd-0.4} v(outn)={vdd-0.4} v(bp)={vdd-0.12} v(bn)={vdd-0.12}
+.nodeset v(vbn)=1.35 v(vbp)=1.35 v(xmb.pdp)={vdd-0.85} v(xmb.wa)=0.8 v(xmb.m0d)=0.42 v(xmb.vgn)=0.42 v(iref)=1.45 v(xmb.pd0)={vdd-0.9} v(outp)={vdd-0.4} v(outn)={vdd-0.4} v(bp)={vdd-0.12} v(bn)={vdd-0.12}
 
 .control
 set num_threads=1

@@ -33,6 +33,8 @@ clp outp 0 50f
 cln outn 0 50f
 
 xdut inp inn clkp clkn outp outn iref trim3 trim2 trim1 trim0 vcc 0 aegsampler
+.include $ROOT/spice/wire_loads.sp
+.nodeset v(xdut.vbn)=1.35 v(xdut.xbias.m0d)=0.42 v(iref)=1.45
 
 .control
 set num_threads=1

@@ -2,12 +2,12 @@ source [file join [file dirname [file normalize [info script]]] shapes.tcl]
 
 # sizes, in um, as in spice/follower_inverter.sp
 set follower_inverter {
-    pair_nx 2
+    pair_nx 3
     tail_nx 4
-    degeneration {w 3 l 0.5}
+    degeneration {w 3 l 0.62}
     peaking 5
-    tail_res {w 2 l 1.19}
-    load_res {w 4 l 0.80}
+    tail_res {w 5 l 3.362}
+    load_res {w 8 l 1.865}
 }
 
 kit_npn follower_inverter [list [dict get $follower_inverter pair_nx] [dict get $follower_inverter tail_nx]]
@@ -17,7 +17,7 @@ proc draw_follower_inverter {sizes} {
     global npn_base npn_emitter
     dict with sizes {}
     load follower_inverter -silent
-    set pair_x 7
+    set pair_x 7.5
     set tail_x 20
     set tail_y -10
     set tail_res_x 29.5

@@ -11,6 +11,7 @@ set sef {
     hold_cap 6.5
     cascode_cap 26
     tail {w 50 l 1 nf 18}
+    diode_cap 10
 }
 
 kit_npn sef [list [dict get $sef hold_nx] [dict get $sef switch_nx] [dict get $sef cascode_nx]]
@@ -34,7 +35,9 @@ proc draw_sef {sizes} {
     set edge 36
     set finger 1.38
     set strap_pitch 7.2
-    set tie_x 27.4
+    # the tails stand 2.76 um off the axis, room for their diode between two ties
+    set first 4.26
+    set tie_x 30.16
     dict with tail {}
     set middle [expr {$gate_y - $w / 2.0 - 0.22}]
     set lowest [expr {$middle - 3 * $strap_pitch - 0.6}]
@@ -115,7 +118,7 @@ proc draw_sef {sizes} {
         via2 [expr {$jog - 0.75}] [expr {$yc1 + 0.1}] [expr {$jog + 0.75}] -4.1
         rect metal1 [expr {$x2 - $switch_span}] $yc1 [expr {$x2 + $switch_span}] [expr {$yc1 + 1.1}]
         via1 [expr {$x2 - $switch_span}] $yc1 [expr {$x2 + $switch_span}] [expr {$yc1 + 1.1}]
-        set rs_x [expr {$s * 31.5}]
+        set rs_x [expr {$s * 32.9}]
         rect metal2 [expr {$jog - $s * 0.75}] $yc1 [expr {$rs_x + $s * 0.5}] -4.0
 
         # standing resistor down to the middle gnd strap of the tail
@@ -123,7 +126,7 @@ proc draw_sef {sizes} {
         set rs_top [expr {$rs_bottom + [dict get $standing l] + 0.56}]
         if {$rs_top < $yc1 || $rs_top > -4.2} { error "standing resistor top at $rs_top" }
         rppd rs$side $standing $rs_x $rs_top
-        rect metal2 $rs_x [expr {$rs_bottom - 0.2}] [expr {$s * 29}] [expr {$rs_bottom + 0.2}]
+        rect metal2 $rs_x [expr {$rs_bottom - 0.2}] [expr {$s * $tie_x}] [expr {$rs_bottom + 0.2}]
 
         # e down from the switch pair to the tails, 4.5 mA (8 mA peak) on 4 um of Metal3
         via2 [expr {$x2 - 2}] [expr {$row_a - 0.69}] [expr {$x2 + 2}] [expr {$row_a + 0.69}]
@@ -143,28 +146,28 @@ proc draw_sef {sizes} {
         }
 
         # tail, gate pads joined across the axis on Metal1
-        place m$side sg13g2::sg13_lv_nmos G0 [expr {$s * 2.19}] $gate_y \
+        place m$side sg13g2::sg13_lv_nmos G0 [expr {$s * ($first + 0.69)}] $gate_y \
             [list [expr {$s > 0 ? "" : "sideways"}] \
             [list w $w l $l nf $nf topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 guard 0]]
-        rect metal1 0 [expr {$gate_y - 0.08}] [expr {$s * (1.5 + $nf * $finger - 0.21)}] [expr {$gate_y + 0.08}]
+        rect metal1 0 [expr {$gate_y - 0.08}] [expr {$s * ($first + $nf * $finger - 0.21)}] [expr {$gate_y + 0.08}]
 
         # Metal2 straps across the fingers, e on the odd columns and gnd on the even ones
         # the outer columns are gnd as the model's ad and as assume for an even ng
         # 8 mA peak over four e straps of 1.2 um, and no Metal1 column carries over 0.2 mA
-        set last_drain [expr {$s * (1.5 + ($nf - 1) * $finger + 0.16)}]
+        set last_drain [expr {$s * ($first + ($nf - 1) * $finger + 0.16)}]
         for {set strap -3} {$strap <= 3} {incr strap} {
             set sy [expr {$middle + $strap * $strap_pitch}]
             set drain [expr {$strap % 2 != 0}]
             for {set k $drain} {$k <= $nf} {incr k 2} {
-                set fx [expr {$s * (1.5 + $k * $finger)}]
+                set fx [expr {$s * ($first + $k * $finger)}]
                 via1 [expr {$fx - 0.16}] [expr {$sy - 0.6}] [expr {$fx + 0.16}] [expr {$sy + 0.6}]
             }
             if {$drain} {
-                rect metal2 [expr {$s * 1.34}] [expr {$sy - 0.6}] $last_drain [expr {$sy + 0.6}]
+                rect metal2 [expr {$s * ($first - 0.16)}] [expr {$sy - 0.6}] $last_drain [expr {$sy + 0.6}]
                 via2 [expr {$x2 - 2}] [expr {$sy - 0.6}] [expr {$x2 + 2}] [expr {$sy + 0.6}]
                 continue
             }
-            set reach [expr {$s * ($strap == 0 ? 29 : $tie_x + 0.8)}]
+            set reach [expr {$s * ($tie_x + 0.8)}]
             rect metal2 0 [expr {$sy - 0.6}] $reach [expr {$sy + 0.6}]
             via1 [expr {$s * $tie_x}] [expr {$sy - 0.6}] [expr {$s * ($tie_x + 0.8)}] [expr {$sy + 0.6}]
             foreach column {7 27} {
@@ -180,27 +183,50 @@ proc draw_sef {sizes} {
         }
     }
 
-    # vgn at the axis
-    via_at via1 metal1 metal2 0 $gate_y
-    rect metal2 -0.2 [expr {$gate_y - 0.4}] 0.2 [expr {$gate_y + 0.4}]
-    label_port vgn metal2 0 $gate_y
-
-    # substrate ties at the axis and outside each tail keep every finger within 14 um of one
-    set tie_top [expr {$gate_y - 1.0}]
-    set tie_bottom [expr {$rail_y - 1.0}]
-    substrate_tap -0.4 $tie_bottom 0.4 $tie_top
-    substrate_tap [expr {-$tie_x - 0.8}] $tie_bottom -$tie_x $tie_top
-    substrate_tap $tie_x $tie_bottom [expr {$tie_x + 0.8}] $tie_top
+    # the tails' diode, one finger of theirs on the axis, its gate on their gate line
+    place md sg13g2::sg13_lv_nmos G 0 $gate_y \
+        [list "" [list w $w l $l nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 guard 0]]
+    lassign [pin md S] source_x
+    lassign [pin md D] drain_x
     foreach strap {-2 0 2} {
         set sy [expr {$middle + $strap * $strap_pitch}]
-        via1 -0.4 [expr {$sy - 0.6}] 0.4 [expr {$sy + 0.6}]
+        via1 [expr {$source_x - 0.16}] [expr {$sy - 0.6}] [expr {$source_x + 0.16}] [expr {$sy + 0.6}]
+    }
+    set top_row [expr {$middle + 3 * $strap_pitch}]
+    set riser [expr {$top_row + 2.4}]
+    via1 [expr {$drain_x - 0.16}] [expr {$top_row - 0.6}] [expr {$drain_x + 0.16}] [expr {$top_row + 0.6}]
+    rect metal2 [expr {$drain_x - 0.16}] [expr {$top_row - 0.6}] [expr {$drain_x + 0.16}] [expr {$gate_y + 0.4}]
+    rect metal2 [min 0 $drain_x] [expr {$gate_y - 0.2}] [max 0 $drain_x] [expr {$gate_y + 0.2}]
+    via_at via1 metal1 metal2 0 $gate_y
+    rect metal2 -0.2 [expr {$gate_y - 0.4}] 0.2 [expr {$gate_y + 0.4}]
+    label_port igt metal2 0 $gate_y
+
+    # gate line filter over the tails, bottom plate to the gnd straps
+    set cap_y [expr {$middle + 2 * $strap_pitch + 0.4}]
+    mim ct $diode_cap 0 $cap_y
+    stack $drain_x $riser true
+    rect metal6 [expr {$drain_x - 0.82}] $cap_y [expr {$drain_x + 0.82}] $riser
+    foreach x {-4 4} {
+        stack $x [expr {$middle + 2 * $strap_pitch}]
+    }
+
+    # substrate ties either side of the diode and outside each tail keep every finger
+    # within 14 um of one
+    set tie_top [expr {$gate_y - 1.0}]
+    set tie_bottom [expr {$rail_y - 1.0}]
+    foreach x1 [list -2.85 2.05 [expr {-$tie_x - 0.8}] $tie_x] {
+        substrate_tap $x1 $tie_bottom [expr {$x1 + 0.8}] $tie_top
+        foreach strap {-2 0 2} {
+            set sy [expr {$middle + $strap * $strap_pitch}]
+            via1 $x1 [expr {$sy - 0.6}] [expr {$x1 + 0.8}] [expr {$sy + 0.6}]
+        }
     }
 
     # gnd rail and substrate tap under the tails
     rect metal3 -$edge [expr {$rail_y - 2.0}] $edge $rail_y
-    substrate_tap -29 [expr {$rail_y - 1.6}] 29 [expr {$rail_y - 0.4}]
-    via1 -29 [expr {$rail_y - 1.6}] 29 [expr {$rail_y - 0.4}]
-    via2 -29 [expr {$rail_y - 1.6}] 29 [expr {$rail_y - 0.4}]
+    substrate_tap -31.7 [expr {$rail_y - 1.6}] 31.7 [expr {$rail_y - 0.4}]
+    via1 -31.7 [expr {$rail_y - 1.6}] 31.7 [expr {$rail_y - 0.4}]
+    via2 -31.7 [expr {$rail_y - 1.6}] 31.7 [expr {$rail_y - 0.4}]
     label_port gnd metal3 0 [expr {$rail_y - 1.0}]
 
     # clock and cascode base lines

@@ -10,8 +10,8 @@
 
 * fixed part, a single mim that centres the typical null near code 1000 with the core
 * extracted, where the drawn wiring moves the null up by about four codes
-xfp bn hp cap_cmim w=1.68u l=1.68u
-xfn bp hn cap_cmim w=1.68u l=1.68u
+xfp bn hp cap_cmim w=1.93u l=1.93u
+xfn bp hn cap_cmim w=1.93u l=1.93u
 
 * bit 0
 xcap0 bn mpa0 cap_cmim w=1.25u l=1.25u

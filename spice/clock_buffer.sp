@@ -1,4 +1,4 @@
-.subckt clock_buffer clkp clkn ckt ckh vbn vgn vcc gnd
+.subckt clock_buffer clkp clkn ckt ckh vbn vcc gnd
 
 * termination, centre tap at 0.8 vcc
 * a divider rather than an npn sink, because a sink under the tap would see 1.8 V at 2.75 V

@@ -1,4 +1,4 @@
-.subckt driver hp hn outp outn vgd vcc gnd
+.subckt driver hp hn outp outn igd vcc gnd
 
 * input pair, 0.75 mA per emitter keeps vbe low for the cold hold level
 xq1p cp hp ep gnd npn13G2 Nx=8
@@ -13,14 +13,20 @@ xre ep en gnd rppd w=4u l=1.07u b=0
 xq2p outn vcc cp gnd npn13G2 Nx=6
 xq2n outp vcc cn gnd npn13G2 Nx=6
 
-* tails, 6 mA each, 20 times the short-channel diode on vgd
+* tail diode, fed 0.3 mA by the mirror bank; it sits beside the tails so that the ground
+* under it is theirs, because a few mV between a diode and its copies moves the copies by
+* several percent
+xmd igd igd gnd gnd sg13_lv_nmos w=5u l=0.13u ng=2 ad=1.45p as=1.45p pd=11u ps=11u
+xcd igd gnd cap_cmim w=10u l=10u
+
+* tails, 6 mA each, 20 times the diode
 * h steps about 0.15 V in common mode at every clock edge, and the emitters' capacitance
 * takes its charge from the tails: at 4 mA that moved the driver's gain for 15 ps into
 * the hold at slow, 105 C, 2.25 V (the signoff run read -28.1 dB of feedthrough there at
 * 4 mA and -38.2 dB at 6 mA, core extracted)
 * short channel keeps the tail capacitance near 60 fF, so the zero it puts on the
 * degeneration sits above 50 GHz and needs no cancelling network at the output
-xmp ep vgd gnd gnd sg13_lv_nmos w=100u l=0.13u ng=40 ad=29p as=29p pd=210u ps=210u
-xmn en vgd gnd gnd sg13_lv_nmos w=100u l=0.13u ng=40 ad=29p as=29p pd=210u ps=210u
+xmp ep igd gnd gnd sg13_lv_nmos w=100u l=0.13u ng=40 ad=29p as=29p pd=210u ps=210u
+xmn en igd gnd gnd sg13_lv_nmos w=100u l=0.13u ng=40 ad=29p as=29p pd=210u ps=210u
 
 .ends driver

@@ -1,4 +1,4 @@
-.subckt mirror_bank iref vbn vgn vgd vgt ihc vcc gnd
+.subckt mirror_bank iref vbn vbp igd igt ihc vcc gnd
 
 * iref diodes, one 100 uA unit under an hv level shift
 * the shift sets the copy's cascode gate, so the copy's drain sits at the unit's vgs
@@ -17,18 +17,10 @@ xm2c ihc iref m2d gnd sg13_hv_nmos w=40u l=0.45u ng=20 ad=12p as=12p pd=92u ps=9
 xp0 pd0 pd0 vcc vcc sg13_hv_pmos w=400u l=1u ng=40 ad=116p as=116p pd=820u ps=820u
 xp1 vbn pd0 vcc vcc sg13_hv_pmos w=400u l=1u ng=40 ad=116p as=116p pd=820u ps=820u
 
-* short-channel gate line for the driver tails, 0.3 mA into a 1/20 diode
-* short tails keep the capacitance on the driver's emitters near 60 fF
-xp2 vgd pd0 vcc vcc sg13_hv_pmos w=240u l=1u ng=24 ad=69.6p as=69.6p pd=494u ps=494u
-xmd vgd vgd gnd gnd sg13_lv_nmos w=5u l=0.13u ng=2 ad=1.45p as=1.45p pd=11u ps=11u
-xcd vgd gnd cap_cmim w=10u l=10u
+* currents, not gate voltages, go to the lv tails: each block holds its own diode
 
-* gate line for the sampler's hold-current tails, 0.25 mA into one 50 um finger
-* the tails are drawn as 50 um fingers, and an lv mirror only holds its ratio between
-* fingers of one width: against the 5 um fingers of the iref diode they carried 8.3 mA
-xp3 vgt pd0 vcc vcc sg13_hv_pmos w=200u l=1u ng=20 ad=58p as=58p pd=412u ps=412u
-xmt vgt vgt gnd gnd sg13_lv_nmos w=50u l=1u ng=1 ad=14.5p as=14.5p pd=100.6u ps=100.6u
-xct vgt gnd cap_cmim w=10u l=10u
+* 0.25 mA for the sampler's 50 um diode
+xp3 igt pd0 vcc vcc sg13_hv_pmos w=200u l=1u ng=20 ad=58p as=58p pd=412u ps=412u
 
 * npn reference, 0.5 mA per emitter over 0.5 V of degeneration
 * diode connected, so the tails' base current comes out of it, about 5 % at slow
@@ -37,6 +29,28 @@ xct vgt gnd cap_cmim w=10u l=10u
 xqr vbn vbn er gnd npn13G2 Nx=1
 xrr er gnd gnd rppd w=2u l=7.2u b=0
 xcr vbn gnd cap_cmim w=10u l=10u
+
+* near-ptat reference for the signal path's npn tails
+* a fixed tail current leaves re = vt/i growing 62 % from -40 to 105 C, and with it the gain
+* of every degenerated stage; a widlar pair run from iref sets vt ln(8 x 4) across xrw, so the
+* tails follow about t^0.78/r and each stage's re tracks its own resistors
+xp4 wa pd0 vcc vcc sg13_hv_pmos w=160u l=1u ng=16 ad=46.4p as=46.4p pd=332u ps=332u
+xqwa wa wa gnd gnd npn13G2 Nx=1
+xqwb wc wa ew gnd npn13G2 Nx=8
+xrw ew gnd gnd rppd w=1u l=6.9u b=0
+
+* cascode on vbn keeps the widlar device under 1.6 V at 2.75 V
+xqwc pdp vbn wc gnd npn13G2 Nx=1
+
+* 50 uA turned around ten times into the ptat reference
+xpp pdp pdp vcc vcc sg13_hv_pmos w=40u l=1u ng=4 ad=11.6p as=11.6p pd=82u ps=82u
+xpq vbp pdp vcc vcc sg13_hv_pmos w=400u l=1u ng=40 ad=116p as=116p pd=820u ps=820u
+xqp vbp vbp ep gnd npn13G2 Nx=1
+xrp ep gnd gnd rppd w=2u l=7.2u b=0
+xcp vbp gnd cap_cmim w=10u l=10u
+
+* 0.3 mA of the same for the driver's short-channel diode
+xp2 igd pdp vcc vcc sg13_hv_pmos w=240u l=1u ng=24 ad=69.6p as=69.6p pd=494u ps=494u
 
 * gate line filter
 xrg m0d vgn gnd rppd w=1u l=4u b=0

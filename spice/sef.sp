@@ -1,4 +1,4 @@
-.subckt sef bp bn hp hn ckt ckh vgn vhc vcc gnd
+.subckt sef bp bn hp hn ckt ckh igt vhc vcc gnd
 
 * hold followers, three emitters keep cbe near 7.4 fF at 1.5 mA each
 xq1p vcc bp hp gnd npn13G2 Nx=3
@@ -33,9 +33,14 @@ xrsn yn gnd gnd rppd w=1u l=31u b=0
 xrhu vcc vhc gnd rppd w=4u l=5.05u b=0
 xchc vhc gnd cap_cmim w=26u l=26u
 
-* i_t1 = 4.5 mA per side, 18 times the mirror bank's 50 um diode at 0.25 mA, 0.29 V across
-* 65 ohm of rl
-xmtp ep vgn gnd gnd sg13_lv_nmos w=900u l=1u ng=18 ad=171p as=186p pd=906.84u ps=1007.44u
-xmtn en vgn gnd gnd sg13_lv_nmos w=900u l=1u ng=18 ad=171p as=186p pd=906.84u ps=1007.44u
+* tail diode, one 50 um finger fed 0.25 mA by the mirror bank, beside the tails
+* an lv mirror only holds its ratio between fingers of one width, and a 15 mV ground
+* difference at this gm/id would move i_t1 by about 16 %
+xmt igt igt gnd gnd sg13_lv_nmos w=50u l=1u ng=1 ad=14.5p as=14.5p pd=100.6u ps=100.6u
+xct igt gnd cap_cmim w=10u l=10u
+
+* i_t1 = 4.5 mA per side, 18 times the diode, 0.29 V across 65 ohm of rl
+xmtp ep igt gnd gnd sg13_lv_nmos w=900u l=1u ng=18 ad=171p as=186p pd=906.84u ps=1007.44u
+xmtn en igt gnd gnd sg13_lv_nmos w=900u l=1u ng=18 ad=171p as=186p pd=906.84u ps=1007.44u
 
 .ends sef

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from aegsampler.levels import phase_levels
+from aegsampler.levels import least_level, phase_levels
 from aegsampler.measure import MeasurementError
 
 PERIOD = 50e-12
@@ -32,3 +32,20 @@ def test_short_or_garbled_record_fails():
     wave[500] = np.nan
     with pytest.raises(MeasurementError, match="NaN"):
         phase_levels(t, clock, wave)
+
+
+def test_least_level_skips_the_settling_part():
+    t, clock, wave = record(2.0, 1.6)
+    wave = wave - 0.5 * (t < 0.2e-9)
+    assert least_level(t, wave) == pytest.approx(1.6, abs=1e-9)
+    assert least_level(t, -wave) == pytest.approx(-2.0, abs=1e-9)
+
+
+def test_least_level_of_a_short_or_garbled_record_fails():
+    t, clock, wave = record(2.0, 1.6, periods=4)
+    with pytest.raises(MeasurementError, match="no record"):
+        least_level(t, wave)
+    t, clock, wave = record(2.0, 1.6)
+    wave[3000] = np.nan
+    with pytest.raises(MeasurementError, match="NaN"):
+        least_level(t, wave)
