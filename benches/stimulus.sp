@@ -54,3 +54,7 @@ xdut inp inn clkp clkn outp outn iref trim3 trim2 trim1 trim0 vcc 0 aegsampler
 
 * the bias loop's operating point is found more reliably from near its answer
 .nodeset v(xdut.vbn)=1.35 v(xdut.xbias.m0d)=0.42 v(iref)=1.45
+
+* 1 Gohm from every node to ground: without it the operating point of some supply and
+* temperature ends fell back to a transient that stalled in the npn reference
+.options rshunt=1e9

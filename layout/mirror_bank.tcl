@@ -14,7 +14,8 @@ set mirror_bank {
     xp4 {w 160 l 1 ng 16}
     xpp {w 40 l 1 ng 4}
     xpq {w 400 l 1 ng 40}
-    xp2 {w 240 l 1 ng 24}
+    xp2 {w 120 l 1 ng 12}
+    xp2b {w 120 l 1 ng 12}
     xqr 1
     xqp 1
     xqwa 1
@@ -202,23 +203,22 @@ proc draw_mirror_bank {sizes} {
     set cascode_y 11.15
     set ptat_y 21.64
     set turn_y 36.94
-    set right 163.86
     set vgn_line {6.8 7.2}
     set npn_y 12.5
     set bottom -3.0
 
     # rows
     set finger [expr {double([dict get $xp0 w]) / [dict get $xp0 ng]}]
-    foreach device {xp1 xp3 xp4 xpp xpq xp2} {
+    foreach device {xp1 xp3 xp4 xp2 xpp xpq xp2b} {
         if {double([dict get [set $device] w]) / [dict get [set $device] ng] != $finger} {
             error "$device differs in finger width"
         }
     }
     set lv_finger [expr {double([dict get $xm0 w]) / [dict get $xm0 ng]}]
     set turn_owners [interleave [list pd0 [expr {[dict get $xp0 ng] / 2}] vbn [expr {[dict get $xp1 ng] / 2}] \
-        igt [expr {[dict get $xp3 ng] / 2}] wa [expr {[dict get $xp4 ng] / 2}]]]
+        igt [expr {[dict get $xp3 ng] / 2}] wa [expr {[dict get $xp4 ng] / 2}] igd [expr {[dict get $xp2 ng] / 2}]]]
     set ptat_owners [interleave [list pdp [expr {[dict get $xpp ng] / 2}] vbp [expr {[dict get $xpq ng] / 2}] \
-        igd [expr {[dict get $xp2 ng] / 2}]] pdp]
+        igd [expr {[dict get $xp2b ng] / 2}]] pdp]
     set lv_owners [interleave [list m0d [expr {[dict get $xm0 ng] / 2}] m1d [expr {[dict get $xm1 ng] / 2}] \
         m2d [expr {[dict get $xm2 ng] / 2}]] m0d]
     puts "xp0 row: $turn_owners"
@@ -229,10 +229,11 @@ proc draw_mirror_bank {sizes} {
     set ptat [mirror_row ptat sg13_hv_pmos $finger [dict get $xpp l] $ptat_owners $x0 $ptat_y 1]
     set lv [mirror_row lv sg13_lv_nmos $lv_finger [dict get $xm0 l] $lv_owners $x0 $lv_y 0]
     foreach row [list $turn $ptat $lv] { rail_columns $row }
+    set right [max 163.86 [expr {[column_x $turn [dict get $turn nf]] + 1.3}]]
 
     # drain straps
     diode_strap $turn pd0
-    drain_straps $turn {pd0 wa igt vbn}
+    drain_straps $turn {pd0 wa igt vbn igd}
     diode_strap $ptat pdp
     drain_straps $ptat {pdp vbp igd}
     drain_straps $lv {m0d m1d m2d}
@@ -364,12 +365,16 @@ proc draw_mirror_bank {sizes} {
     trunk $x $cascode_gate $turn_top 0.3
     label_port iref metal3 $x [expr {$turn_top - 0.3}]
     # igt and igd down to the bottom edge
-    foreach x {86.0 83.0} row [list $turn $ptat] k {2 2} net {igt igd} {
+    foreach x {86.0 75.0} row [list $turn $ptat] k {2 2} net {igt igd} {
         set y [middle [strap_y $row $k]]
         land $x $y
         trunk $x $bottom $y
         label_port $net metal3 $x [expr {$bottom + 0.4}]
     }
+    # igd's share from the p-type turn-around joins the same trunk
+    set y [middle [strap_y $turn 4]]
+    land 75.0 $y
+    trunk 75.0 [middle [strap_y $ptat 2]] $y
     # ihc from xm2c's drain down to the bottom edge, 1 mA through three cuts
     set x 66.0
     land $x [middle $drain_strap] 0.6

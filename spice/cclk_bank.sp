@@ -8,10 +8,11 @@
 * mim area, switch width and leaker width double from bit to bit (mim sides trimmed for
 * the fringe), which keeps the steps binary at about 0.54 fF
 
-* fixed part, a single mim that centres the typical null near code 1000 with the core
-* extracted, where the drawn wiring moves the null up by about four codes
-xfp bn hp cap_cmim w=1.93u l=1.93u
-xfn bp hn cap_cmim w=1.93u l=1.93u
+* fixed part, a single mim sized so that the trimmed codes of the mismatch samples sit mid
+* range: mismatch moves the null up from the nominal one by about three codes on average, so
+* the nominal null sits near code 0100
+xfp bn hp cap_cmim w=2.2u l=2.2u
+xfn bp hn cap_cmim w=2.2u l=2.2u
 
 * bit 0
 xcap0 bn mpa0 cap_cmim w=1.25u l=1.25u

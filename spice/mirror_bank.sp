@@ -49,8 +49,12 @@ xqp vbp vbp ep gnd npn13G2 Nx=1
 xrp ep gnd gnd rppd w=2u l=7.2u b=0
 xcp vbp gnd cap_cmim w=10u l=10u
 
-* 0.3 mA of the same for the driver's short-channel diode
-xp2 igd pdp vcc vcc sg13_hv_pmos w=240u l=1u ng=24 ad=69.6p as=69.6p pd=494u ps=494u
+* 0.3 mA for the driver's short-channel diode, half of it from each line
+* the driver's share of the hold feedthrough follows its tail current, so a wholly ptat
+* driver moved the null with temperature: -32.8 dB at fast, 105 C, 2.75 V with the code that
+* nulls at 27 C, against -49.1 dB with half
+xp2 igd pd0 vcc vcc sg13_hv_pmos w=120u l=1u ng=12 ad=34.8p as=34.8p pd=247u ps=247u
+xp2b igd pdp vcc vcc sg13_hv_pmos w=120u l=1u ng=12 ad=34.8p as=34.8p pd=247u ps=247u
 
 * gate line filter
 xrg m0d vgn gnd rppd w=1u l=4u b=0
