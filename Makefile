@@ -55,9 +55,11 @@ corners: $(VENV)/.installed layout
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
+MERGED := driver mirror_bank sef
 LAYOUT_BLOCKS := $(basename $(notdir $(filter-out layout/shapes.tcl,$(wildcard layout/*.tcl))))
 
 # one magic run a block; magic exits 0 after a Tcl error, so its log is read too
+# the blocks with many MOS fingers are simulated from their extraction with the fingers merged
 layout:
 	mkdir -p build/layout
 	@for block in $(LAYOUT_BLOCKS); do \
@@ -67,6 +69,12 @@ layout:
 		if grep -qi 'error' build/layout/$$block.log || [ ! -s build/layout/$$block.gds ]; then \
 			grep -i -m5 'error' build/layout/$$block.log; echo "layout of $$block failed"; exit 1; fi; \
 		grep -h 'EXTBlock' build/layout/$$block.log; \
+		case " $(MERGED) " in *" $$block "*) \
+			rm -f build/layout/$$block.spice; \
+			if signoff extract signoff/$$block.toml > build/layout/$$block.extract.log 2>&1; then \
+				python3 -m aegsampler.fingers build/extracted/$$block.spice build/layout/$$block.spice || exit 1; \
+			else echo "$$block does not match its schematic, so build/layout/$$block.spice is not written"; fi;; \
+		esac; \
 	done
 
 CROSSED_BENCHES := aegsampler:tia_loop aegsampler:track aegsampler:stress aegsampler:sim \

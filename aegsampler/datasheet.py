@@ -15,8 +15,8 @@ import numpy as np
 from . import plots
 from .measure import CLOCK_PERIOD, INPUT_FREQUENCY, MeasurementError, power_spectrum
 from .model import SETTLE_PERIODS as MODEL_SETTLE
-from .results import (extracted_cells, limit_words, meets, read_values, rows_of, view_words,
-                      worst_of_row)
+from .results import (extracted_cells, limit_words, meets, read_values, rows_of, schematic_cells,
+                      view_words, worst_of_row)
 from .trim import ROOT, code_name
 from .trim import SETTLE_PERIODS as TRIM_SETTLE
 
@@ -355,7 +355,8 @@ def specification(run, rows, corners):
         if summary["worst"] is None and ("max" in row or "min" in row) and figure is not None:
             raise MeasurementError(f"row {row['name']}: report.json gives {figure}, values.csv nothing")
         summaries.append(summary)
-    return {"summaries": summaries, "extracted": extracted, "verdict": report["verdict"]}
+    return {"summaries": summaries, "extracted": extracted, "schematic": schematic_cells(run / "netlists"),
+            "verdict": report["verdict"]}
 
 
 # bench logs
@@ -552,7 +553,9 @@ def collect(run, configs=CONFIGS, readme=README):
 # document
 
 def core_view(sheet):
-    return "extracted core" if sheet["spec"]["extracted"] else "schematic"
+    if not sheet["spec"]["extracted"]:
+        return "schematic"
+    return "extracted core" if sheet["spec"]["schematic"] else "extracted blocks"
 
 
 def fitted_view(sheet):
@@ -620,8 +623,9 @@ def specification_section(sheet):
     lines = [
         "## Specification", "",
         f"Every row comes from one `signoff run` of `signoff/aegsampler.toml`, which ended "
-        f"SIGNOFF {spec['verdict']}. The view is extracted core when the run simulated the drawn "
-        f"blocks ({cells}) as Magic extractions and the other blocks as schematics, and model for "
+        f"SIGNOFF {spec['verdict']}. The view is extracted blocks when the run simulated every "
+        f"block from its layout's extraction ({cells}) with only the wires between the blocks "
+        "estimated, extracted core when some blocks were schematics, and model for "
         "rows of the behavioural model. Rows are taken after the production trim unless their "
         "definition says otherwise. A stretch row is printed and gates nothing.", "",
         *table(["row", "definition", "conditions"],

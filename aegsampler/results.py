@@ -19,7 +19,10 @@ def rows_of(configs=CONFIGS, root=Path(".")):
     return rows
 
 
-VIEWS = {"schematic": "schematic", "extracted": "extracted core", "pex": "extracted core"}
+# signoff labels a netlist schematic when any block in it is one; a run whose blocks all come from
+# their layouts, Magic's extraction or the project's own (configured), is the extracted blocks
+VIEWS = {"schematic": "schematic", "extracted": "extracted blocks", "pex": "extracted blocks",
+         "configured": "extracted blocks"}
 
 
 def read_values(path):
@@ -58,6 +61,14 @@ def extracted_cells(netlists):
         if "extracted" in first.lower():
             cells.append(path.name.removesuffix(".spice"))
     return cells
+
+
+def schematic_cells(netlists):
+    """Cells that a signoff run's netlists folder holds as schematics."""
+    netlists = Path(netlists)
+    if not netlists.is_dir():
+        raise MeasurementError(f"{netlists}: no netlists folder")
+    return sorted(path.name.removesuffix(".schematic.spice") for path in netlists.glob("*.schematic.spice"))
 
 
 def worst(values, sense):
@@ -103,7 +114,12 @@ MODEL_VIEWS = {"model.sfdr_db": "model", "model.thd_error_db": "model against th
 
 
 def view_words(row, labels, extracted):
-    core = "extracted core" if extracted and labels == {"schematic"} else ", ".join(sorted(labels))
+    if labels == {"schematic"} and extracted:
+        core = "extracted core"
+    elif "extracted blocks" in labels and not extracted:
+        raise MeasurementError("a run labelled extracted holds no extracted netlist")
+    else:
+        core = ", ".join(sorted(labels))
     if row.get("figure") in MODEL_VIEWS:
         return MODEL_VIEWS[row["figure"]].format(core=core)
     return core

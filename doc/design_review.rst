@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reading and arithmetic against the kit's VBIC model cards and
 the SG13G2 process specification (rows 1 to 11). The first transistor-level cut was then read and run
 block by block, and its planned repair read again (rows 12 to 22, numbered as in that review). Rows S1 to
-S6 were found in simulation while building. Each row names the test or signoff run that now covers it.
+S8 were found in simulation while building, and rows 23 to 31 come from the reviews of the drawn core and
+of the plan for the drawn macro and the pair. Each row names the test or signoff run that now covers it.
 "Open" means the row is still listed in ``signoff/pending`` or as a listed miss of the test suite.
 
 Plan
@@ -219,8 +220,8 @@ Found in simulation
        carry a decaying offset of about 0.8 mV (2 ns time constant). Its skirt reaches -48.7 dBc in bin 1,
        where harmonic 5 folds, so THD read -44.19 dBc at typical against -46.11 dBc once settled.
      - hides THD margin, and blocks model_thd
-     - The model bench starts its 64 holds 160 periods in. The trimmed bench keeps its short start, so its
-       THD rows read low by about 2 dB at typical.
+     - The model bench starts its 64 holds 160 periods in. The stimulus now starts the coupling
+       capacitors in their steady state, so the trimmed bench's THD rows read the part (row 23).
      - row model_thd (model bench); doc/failures.md
    * - S8
      - The output acquires over about 15 ps after the sine clock turns the switch pair on, which is not
@@ -229,3 +230,100 @@ Found in simulation
      - The track pole is the one whose model comes closest to the whole output waveform, with the output
        allowed a lag of its own.
      - tests/test_model.py; the model bench's fitted pole
+
+Drawn core
+----------
+
+The landed macro with its core drawn was run again from a clean clone beside decks of its own (records
+settled for 160 periods, an ac split of each stage, the inner nodes at slow and fast, a second mismatch
+draw). Rows 23 to 26 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 23
+     - The trimmed bench's 64 holds start 8 periods in, while the input coupling still decays; the THD
+       rows read -44.19, -45.69 and -42.94 dBc where settled records of the same circuit read -46.1,
+       -50.9 and -44.4 dBc.
+     - costs the datasheet's accuracy
+     - Each coupling capacitor starts with the voltage that the running sine leaves on it, through a
+       series step at the first time step. The same circuit and code then read within 0.1 dB after 8
+       and after 160 periods at the three corners, with no added CPU time (doc/failures.md).
+     - rows thd, thd_mismatch and thd_grid
+   * - 24
+     - The held gain falls about 3 dB from -40 to 105 C, because every npn tail is a fixed ratio of
+       iref, and spreads over 5.43 dB over the corners and the grid.
+     - costs the ADC's range
+     - A Widlar pair run from iref feeds a second npn reference (vbp) for the TIA and inverter tails,
+       so each stage's re follows its own resistors; the driver takes half of its diode current from
+       it. The process part came from the hbt corners' extrinsic emitter resistance: the TIA pair has
+       six emitters and the inverter pair three, with more degeneration at the same gain.
+     - rows gain and gain_grid, at most 3.5 dB apart; the datasheet's gain table
+   * - 25
+     - At slow, 2.25 V, -40 C the driver's tail drains fall to 0.065 V late in track and sit at 0.163 V,
+       where the short-channel tails carry less than their current.
+     - costs margin; threatens the assembly
+     - The driver's tail current now falls with temperature (half of it near-PTAT), which leaves the
+       tails more drain voltage at -40 C. The assembled macro's slow rows at a lowered supply belong to
+       the macro's own configuration, which is not built yet.
+     - the levels table (driver emitters, least and mean, at slow, 2.25 V, -40 C)
+   * - 26
+     - Over ten mismatch samples of two draws the trimmed code runs from 9 to 15 against 9 without
+       mismatch, so a die three sigma out cannot reach its null.
+     - costs yield margin
+     - The fixed part of the Cclk bank is larger (2.2 um against 1.68 um), which moves every null down
+       by about five codes, so that the mismatch samples' codes sit mid range.
+     - rows feedthrough_mismatch, feedthrough_mismatch_slow; the trim codes over ten samples in the
+       datasheet
+
+Plan of the drawn macro and the pair
+------------------------------------
+
+The plan's sections on the assembled macro and on the two-way pair were read by arithmetic on the built
+netlists, the model cards and Magic's extraction tables (rows 27 to 31).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 27
+     - rppd mismatch alone gives the two channels of the pair about 1.75 % of gain difference at one
+       sigma, an image of -41 dBc against the -40 dBc row.
+     - blocks the pair's image row
+     - A gain trim per channel in the plan. Not built yet: the pair is listed in ``signoff/pending``.
+     - the pair's image rows (not built yet)
+   * - 28
+     - A skew DAC with lv nMOS drains on the clock buffer's loads sees up to 2.7 V.
+     - blocks lv_max
+     - An hv cascode on each load in the plan. Not built yet.
+     - lv_max on the pair's stress bench (not built yet)
+   * - 29
+     - LVS of an assembled top fails on the ten ideal wire-load capacitors in the top netlist.
+     - blocks the macro's configuration
+     - The estimates moved to ``spice/wire_loads.sp``, which only the benches of
+       ``signoff/aegsampler.toml`` include; ``spice/aegsampler.sp`` holds instances only.
+     - LVS of the assembled macro (not built yet)
+   * - 30
+     - The sampler's and the driver's lv tails copied a gate voltage from diodes in the mirror bank, so a
+       15 mV ground difference would move I_T1 by about 16 %.
+     - costs feedthrough margin
+     - The mirror bank sends currents from its p-type turn-arounds. The sampler's diode is one finger of
+       the tails' own width on the axis between them, and the driver's diode sits at the centre of its
+       tails' interdigitated row. The computed drops belong to the assembled macro.
+     - rows feedthrough_grid and feedthrough_mismatch_slow; the macro's drops (not built yet)
+   * - 31
+     - A skew sweep over 32 codes makes a pair_trimmed run 23 to 60 minutes.
+     - costs CPU
+     - Read the zero codes and one end code, compute, confirm with the neighbours. Not built yet.
+     - the pair_trimmed CPU time (not built yet)

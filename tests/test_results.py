@@ -2,7 +2,8 @@ import pytest
 
 from aegsampler.measure import MeasurementError
 from aegsampler.results import (BEGIN, END, extracted_cells, limit_words, meets, read_values,
-                                replace_table, table, view_words, worst, worst_of_row)
+                                replace_table, schematic_cells, table, view_words, worst,
+                                worst_of_row)
 
 ROWS = [{"name": "thd", "max": -34, "unit": "dBc"}, {"name": "bandwidth", "min": 20, "unit": "GHz"}]
 
@@ -22,9 +23,12 @@ def test_table_takes_each_corner_and_marks_a_miss(tmp_path):
     path.write_text("row,where,value,unit,netlist\n"
                     "thd,typical,-40,dBc,extracted\nthd,slow,-33,dBc,extracted\n"
                     "bandwidth,typical temp=-40,25,GHz,schematic\nbandwidth,typical temp=105,21,GHz,schematic\n")
-    lines = table(ROWS, *read_values(path)).splitlines()
-    assert lines[2] == "| thd | at most -34 | dBc | -40 | -33 |  | extracted core | **unmet** |"
-    assert lines[3] == "| bandwidth | at least 20 | GHz | 21 |  |  | schematic | met |"
+    lines = table(ROWS[:1], *read_values(path), extracted=["sef"]).splitlines()
+    assert lines[2] == "| thd | at most -34 | dBc | -40 | -33 |  | extracted blocks | **unmet** |"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "bandwidth,typical temp=-40,25,GHz,schematic\nbandwidth,typical temp=105,21,GHz,schematic\n")
+    lines = table(ROWS[1:], *read_values(path)).splitlines()
+    assert lines[2] == "| bandwidth | at least 20 | GHz | 21 |  |  | schematic | met |"
 
 
 def test_missing_and_garbled_values_fail(tmp_path):
@@ -60,14 +64,23 @@ def test_extracted_cells_and_their_view(tmp_path):
     (netlists / "tia.schematic.spice").write_text("* tia\n")
     (netlists / "odd.spice").write_text("* odd, hand netlist\n")
     assert extracted_cells(netlists) == ["sef"]
+    assert schematic_cells(netlists) == ["tia"]
     values = tmp_path / "values.csv"
     values.write_text("row,where,value,unit,netlist\nthd,typical,-40,dBc,schematic\n")
     lines = table(ROWS[:1], *read_values(values), extracted=["sef"]).splitlines()
     assert lines[2].endswith("| extracted core | met |")
+    configured = tmp_path / "configured.csv"
+    configured.write_text("row,where,value,unit,netlist\nthd,typical,-40,dBc,configured\n")
+    lines = table(ROWS[:1], *read_values(configured), extracted=["sef"]).splitlines()
+    assert lines[2].endswith("| extracted blocks | met |")
+    with pytest.raises(MeasurementError, match="no extracted netlist"):
+        table(ROWS[:1], *read_values(configured))
     lines = table(ROWS[:1], *read_values(values)).splitlines()
     assert lines[2].endswith("| schematic | met |")
     with pytest.raises(MeasurementError, match="no netlists folder"):
         extracted_cells(tmp_path / "absent")
+    with pytest.raises(MeasurementError, match="no netlists folder"):
+        schematic_cells(tmp_path / "absent")
 
 
 @pytest.mark.parametrize("values", [[-0.5, -3.0], [-3.0, -0.5]])

@@ -10,7 +10,7 @@ hold-mode feedthrough cancelled by a cross-coupled capacitor bank (Cclk) that a 
                     (inverter, RL)  ◀── hold dump (Q3, Q5)  ▲
                          B ──▶ cclk_bank (cross-coupled, trim<3:0>) ──▶ H
  clkp/clkn ─▶ clock_buffer (fan-out 2) ──▶ switch pairs Q3/Q4 in sef
- iref ─▶ mirror_bank ─▶ every tail, and the hold-cascode bias
+ iref ─▶ mirror_bank ─▶ fixed (vbn) and near-PTAT (vbp) npn lines, lv diode currents, hold-cascode bias
 ```
 
 ## Results
@@ -126,13 +126,13 @@ runs `make datasheet` and fails if `doc/datasheet.md` comes out different from t
 
 | block | file | design current | content |
 |---|---|---|---|
-| tia | spice/tia.sp | 8 mA | shunt-feedback npn pair, RF = RC = 100 ohm, degeneration between the emitters |
-| follower_inverter | spice/follower_inverter.sp | 5 mA | degenerated inverter pair with its collectors on B, RL = 65 ohm, 78 fF of peaking MIM across the degeneration |
-| sef | spice/sef.sp | 10 mA | Q1 (three emitters), 63 fF drawn C_H with 4.5 ohm damping, switch pairs on 4.5 mA lv tails, hold cascodes Q5 on a base 0.33 V below vcc |
-| cclk_bank | spice/cclk_bank.sp | 0 | per side a fixed MIM and four binary MIM, lv switch, MIM units whose leakers scale with the bit |
+| tia | spice/tia.sp | 8 mA | shunt-feedback npn pair of six emitters a side, RF = RC = 100 ohm, 39 ohm between the emitters, tails on the near-PTAT line |
+| follower_inverter | spice/follower_inverter.sp | 5 mA | degenerated inverter pair of three emitters a side with its collectors on B, RL = 69 ohm, 78 fF of peaking MIM across the degeneration, tails on the near-PTAT line |
+| sef | spice/sef.sp | 10 mA | Q1 (three emitters), 63 fF drawn C_H with 4.5 ohm damping, switch pairs on 4.5 mA lv tails copied from their own diode, hold cascodes Q5 on a base 0.33 V below vcc |
+| cclk_bank | spice/cclk_bank.sp | 0 | per side a fixed 2.2 um MIM and four binary MIM, lv switch, MIM units whose leakers scale with the bit |
 | clock_buffer | spice/clock_buffer.sp | 9 mA | 2 x 50 ohm termination, limiting CML pair with 0.25 V swing, emitter followers |
-| driver | spice/driver.sp | 12 mA | split-tail degenerated pair, six-emitter cascodes on open collectors, 6 mA short-channel lv tails |
-| mirror_bank | spice/mirror_bank.sp | 2.7 mA | iref diode with hv level shift, p-type turn-around, npn reference, 1 mA cascoded sink for the hold-cascode base, gate lines for the driver's short-channel tails and for the sampler's wide-finger tails |
+| driver | spice/driver.sp | 12 mA | split-tail degenerated pair, six-emitter cascodes on open collectors, 6 mA short-channel lv tails interdigitated with their own diode |
+| mirror_bank | spice/mirror_bank.sp | 3.5 mA | iref diode with hv level shift, p-type turn-around, fixed npn reference (vbn), a Widlar pair and its own turn-around for the near-PTAT npn reference (vbp), 1 mA cascoded sink for the hold-cascode base, and the currents for the sampler's and the driver's own lv diodes |
 
 `spice/aegsampler.sp` instantiates the blocks and holds the estimated wire loads between them; the wire
 inside the drawn blocks comes from their extraction. The benches are plain ngspice decks in `benches/`;

@@ -2,7 +2,103 @@
 
 Each entry is a failure met while building the macro, with its cause and the fix. Figures are schematic
 figures from the bench and corner named unless an entry says they come from the extracted layout. The
-entries of the hold-path repair come first, then the layout, then those of the first transistor-level cut.
+entries of the bias repair and of the last four blocks drawn come first, then those of the hold-path
+repair, then the layout of the core, then those of the first transistor-level cut.
+
+## Held gain over temperature and process
+
+With every npn tail a fixed ratio of iref, the held gain at the production code spread over 5.43 dB
+(core extracted, signoff run): re = VT/I grows 62 % from -40 to 105 C in every degenerated stage. The
+attempts below were read with scratch decks that run the trimmed bench's transient at a fixed code
+(16 holds after 8 settling periods, the stimulus started in its steady state) at typical and at the
+nine points of the grid, every block a schematic. The first line is the design before the repair.
+
+| attempt | change | gain spread over the 9 points | points solved |
+|---|---|---|---|
+| before | fixed tails | 5.44 dB (-1.74 to 3.71 dB) | 9 |
+| 1 | a Widlar pair from iref sets VT ln 32 across 1.8 kohm, and that current (0.41 mA at slow, -40 C to 0.67 mA at fast, 105 C) feeds a second npn reference, vbp, for the TIA and inverter tails | 3.95 dB | 8 |
+| 2 | as 1, with the driver's diode current from the same line | 3.63 dB | 8 |
+| 3 | as 2, with the TIA pair at six emitters and 39 ohm between them, the inverter pair at three emitters and RE 0.62 um long | 3.34 dB (-0.59 to 2.75 dB) | 9 |
+| kept | as 3, with half of the driver's diode current from the fixed line (next entry) | 3.07 dB (-0.45 to 2.63 dB) | 9 |
+
+The temperature part went from about 3.1 dB to 0.3 to 0.6 dB at a given process and supply, and what
+was left was process. An ac split at 27 C by the kit's corner libraries one at a time (attempt 2, gain
+from the source at 1 GHz) put it in the hbt corner, not in the resistors: hbt wcs against bcs moved the
+gain by 2.70 dB, res wcs against bcs by 0.57 dB the other way, and the MOS corners by 0.12 dB. The
+hbt corners scale the extrinsic emitter resistance by 1.27 and 0.73, and at four emitters (TIA) and two
+(inverter) it was a quarter to a third of each stage's degeneration. Attempt 3 cut the hbt part to
+1.97 dB by more emitters and more degeneration at the same gain. The bias keeps each re in step with
+its stage's resistors, so the resistor corners cancel to first order.
+
+## Driver on the near-PTAT line moved the feedthrough null
+
+Attempt 2 read feedthrough -32.04 dB at fast, 105 C, 2.75 V in the signoff run with code 0110 from the
+27 C trim (core extracted), against -46.6 dB before. A scratch comparison at that point, code 0110,
+read -32.8 dB with the driver's diode current wholly on the near-PTAT line, -55.0 dB with it wholly
+fixed and -49.1 dB with half from each; at 27 C the three read -40.3, -39.1 and -39.5 dB. The driver's
+share of the hold feedthrough (its emitters' charge at H's common-mode step) follows its tail current,
+so a tail current that rises with temperature moves the null away from the 27 C code. Fix: the driver's
+0.3 mA comes half from the fixed turn-around and half from the near-PTAT one.
+
+## Operating point with the near-PTAT line
+
+With the Widlar pair and its turn-around in the mirror bank, ngspice failed the operating point of
+the trimmed transient at fast, 105 C, 2.25 V (attempt 1) and at fast, 105 C, 2.75 V (attempt 2): gmin
+and source stepping failed, and the transient operating point stopped with "timestep too small" at the
+npn reference xqr. Nodesets on the new nodes made it worse, and the set that solved one point failed
+another. The same decks solved with no nodeset at all, or with the old nodesets and a 1 Gohm shunt on
+every node. Fix: the shared stimulus keeps the nodesets on vbn, m0d and iref only and sets rshunt=1e9,
+which loads a 1.3 V node with 1.3 nA (0.01 mV/ns of droop on C_H). With it every point of the grid
+solved at 2.25, 2.5 and 2.75 V by -40, 27 and 105 C at the three processes.
+
+## THD rows read the input coupling's start-up
+
+The trimmed bench's 64 holds start 8 periods in, and the 20 pF coupling capacitors then still carried
+the offset that a sine starting at zero phase leaves on them (about 2 % of its amplitude, decaying over
+2 ns). Fix: each coupling capacitor now starts with the voltage that the running sine leaves on it at
+t = 0, through a source in series that steps from that voltage to zero at the first step, for the input
+and the clock alike. Scratch runs of the same circuit and code 1001, 64 holds, read THD -47.18, -44.51
+and -52.33 dBc at typical, slow and fast after 8 periods against -47.17, -44.59 and -52.26 dBc after
+160 periods. The bench needs no longer record for it, so its CPU time is unchanged.
+
+## Head contacts of the wide-current resistors
+
+The Magic generator puts 11 contacts on an rppd head 4 um wide and 5 on one 2 um wide, and the process
+specification's current-density table allows 0.3 mA a contact. The TIA's loads and tail resistors carry
+4 mA at 27 C and up to 5.4 mA at fast, 105 C; the inverter's loads carry its 2.5 mA and, in hold, the
+4.5 mA of hold current; its tail resistors 2.5 mA on 2 um. Fix: the TIA's loads and tail resistors are
+7.5 um wide (22 contacts), the inverter's loads 8 um and its tail resistors 5 um, each with the length
+that keeps its resistance, computed with the model's 35 ohm um of head resistance. The clock buffer's
+70 ohm loads (4 um, 3.3 mA of contacts) carry 1.63 mA on average and peaks of 3.57 mA, and were left.
+
+## Layout of the last four blocks
+
+- The drawn driver's ep and en buses side by side on Metal3, with en's drains under ep, coupled 19 fF
+  across the degeneration and peaked the block's response by 2.7 dB near 66 GHz. ep now runs on Metal4
+  and Metal5 and en on Metal3 and Metal4, with the drain and gnd Metal2 of each column on opposite
+  halves: 8 fF of coupling, and 0.8 dB of rise left near 66 GHz (block bench, extracted layout).
+- The driver's block bench found an operating point with igd near 3.5e10 V and every device off, and
+  said nothing. The bench now sets a nodeset on igd.
+- Magic exits with status 0 after a Tcl error and leaves the last GDS in place. `make layout` now deletes
+  each block's GDS first and fails on an error in its log.
+- A kit npn cell 0.24 um from an rppd broke pSD.b and EXTB.c (0.31 um); a lone via1 and via2 on a
+  0.36 um Metal2 pad broke M2.d; a via tower that starts at Metal1 on an rppd head overlaps the
+  generator's own via1 row (V1.a, V1.b). Each was moved or resized in the clock buffer.
+- Magic's extraction of the TIA ran for over 10 minutes and left an empty netlist while a Metal1 base
+  lead wider than the npn13G2 base strip lay inside the kit cell's outline. The lead now keeps the
+  strip's own 0.24 um until it leaves the cell.
+- With guard rings, Magic's MOS generator leaves the ring 0.22 um past the gate ends on the side without
+  gate contacts (pSD.i, pSD.j); `set_y_to_guard 0.47` clears it. A Metal2 strap that only meets a kit
+  npn cell's emitter Metal2 leaves the emitter open in the extraction; the mirror bank covers the whole
+  emitter bar.
+- With three emitters in the inverter pair its pSD came within 0.31 um of the degeneration resistor's
+  EXTBlock; the pair moved 0.5 um off the axis. The wider TIA tail resistors reached the edge tie and
+  shorted ta and tb to gnd until they moved out by 0.2 um and the edge by 2 um.
+- Splitting the driver's diode current over both p-type rows of the mirror bank made the xpp row 16 um
+  shorter, and the igd trunk at x = 83 um missed its strap (LVS: one pMOS drain net left over). The
+  trunk moved to x = 75 um.
+
+# Hold-path repair and the drawn core
 
 ## What moved with the supply (first cut)
 
