@@ -14,7 +14,10 @@ vhn sn hm dc 0 ac 0.5 180
 rhp sp hp 12
 rhn sn hn 12
 
-xdut hp hn outp outn igd vcc 0 driver
+* cascode bases on the sampler's hold-cascode base line
+vvb vb vcc dc -0.36
+
+xdut hp hn outp outn igd vb 0 driver
 
 * 50 ohm to vcc and 50 fF on each output
 rlp outp vcc 50

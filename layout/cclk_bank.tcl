@@ -5,7 +5,7 @@ source [file join [file dirname [file normalize [info script]]] shapes.tcl]
 # fixed: mim side of the unswitched part from b to h, or {} for none
 set cclk_bank {
     units {{1.25 0.3 0.3} {1.82 0.6 0.6} {2.63 1.2 1.2} {3.76 2.4 2.4}}
-    fixed 2.2
+    fixed 2.07
     leaker_l 6
     switch_l 0.13
 }

@@ -20,7 +20,7 @@ proc column_via {cut lower upper x y1 y2} {
 }
 
 # driver, side p left of x = 0 and side n its mirror image
-# rows from the top: vcc, cascodes, input pair, en bus, ep bus, tail row, gnd, diode cap
+# rows from the top: cascode base line, cascodes, input pair, en bus, ep bus, tail row, gnd, diode cap
 proc draw_driver {sizes} {
     global npn_base npn_emitter
     dict with sizes {}
@@ -173,7 +173,7 @@ proc draw_driver {sizes} {
         rect metal2 [expr {$x - $cascode_span}] $lift [expr {$x + $cascode_span}] [expr {$vcc_y - 1.6}]
         label_port $out metal2 $x [expr {$vcc_y - 2.4}]
 
-        # cascode base out to a vcc riser beside the devices
+        # cascode base out to a riser beside the devices
         set base [expr {$cascode_y + [lindex $npn_base 0]}]
         set riser [expr {$s * 21.2}]
         rect metal1 [expr {$x - $cascode_span - 0.05}] $base [expr {$x + $cascode_span + 0.05}] \
@@ -182,7 +182,7 @@ proc draw_driver {sizes} {
         rect metal1 [expr {$riser - 0.2}] $base [expr {$riser + 0.2}] $vcc_y
         tower $riser $vcc_y 0.45 1 3
 
-        # substrate ties outside the devices, from the gnd bus up to the vcc rail
+        # substrate ties outside the devices, from the gnd bus up to the base line
         set tie [expr {$s * ($edge - 0.4)}]
         substrate_tap [expr {$tie - 0.4}] [expr {$gnd_top - 0.2}] [expr {$tie + 0.4}] [expr {$vcc_y - 2.0}]
     }
@@ -211,9 +211,9 @@ proc draw_driver {sizes} {
         rect metal5 [expr {$x - 0.69}] [expr {$cap_y + $cap_half - 0.5}] [expr {$x + 0.69}] [expr {($g1 + $g2) / 2}]
     }
 
-    # vcc rail
+    # cascode base line
     rect metal3 -$edge [expr {$vcc_y - 1.0}] $edge [expr {$vcc_y + 1.0}]
-    label_port vcc metal3 0 $vcc_y
+    label_port vb metal3 0 $vcc_y
     finish driver
 }
 

@@ -10,9 +10,9 @@
 
 * fixed part, a single mim sized so that the trimmed codes of the mismatch samples sit mid
 * range: mismatch moves the null up from the nominal one by about three codes on average, so
-* the nominal null sits near code 0100
-xfp bn hp cap_cmim w=2.2u l=2.2u
-xfn bp hn cap_cmim w=2.2u l=2.2u
+* the nominal null sits near code 0100 to 0101
+xfp bn hp cap_cmim w=2.07u l=2.07u
+xfn bp hn cap_cmim w=2.07u l=2.07u
 
 * bit 0
 xcap0 bn mpa0 cap_cmim w=1.25u l=1.25u

@@ -1,4 +1,4 @@
-.subckt driver hp hn outp outn igd vcc gnd
+.subckt driver hp hn outp outn igd vb gnd
 
 * input pair, 0.75 mA per emitter keeps vbe low for the cold hold level
 xq1p cp hp ep gnd npn13G2 Nx=8
@@ -8,10 +8,10 @@ xq1n cn hn en gnd npn13G2 Nx=8
 xre ep en gnd rppd w=4u l=1.07u b=0
 
 * cascodes, outp is the collector of the hn side
-* six emitters: the short tails reach 9 mA at fast, 105 C, 2.75 V, and with four the
-* collector resistance left 0.196 V of intrinsic vce there
-xq2p outn vcc cp gnd npn13G2 Nx=6
-xq2n outp vcc cn gnd npn13G2 Nx=6
+* their bases sit on the sampler's hold-cascode base, 0.33 V below vcc, because on vcc the
+* 10 mA tails at fast, 105 C, 2.75 V left the cascode 0.18 V of intrinsic vce (six emitters)
+xq2p outn vb cp gnd npn13G2 Nx=6
+xq2n outp vb cn gnd npn13G2 Nx=6
 
 * tail diode, fed 0.3 mA by the mirror bank; it sits beside the tails so that the ground
 * under it is theirs, because a few mV between a diode and its copies moves the copies by

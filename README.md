@@ -15,10 +15,12 @@ hold-mode feedthrough cancelled by a cross-coupled capacitor bank (Cclk) that a 
 
 ## Results
 
-Each figure below comes from one `signoff run` of `signoff/aegsampler.toml`, with follower_inverter, sef
-and cclk_bank drawn and extracted and the other blocks as schematics. signoff labels a figure schematic
-when any block of its netlist is a schematic; the view column says extracted core where the run's
-netlists folder holds the three drawn blocks as Magic extractions. The corners are typical (tt, 2.5 V, 27
+Each figure below comes from one `signoff run` of `signoff/aegsampler.toml`, with all seven blocks drawn
+and simulated from their extraction (capacitance only) and the wires between the blocks estimated in
+`spice/wire_loads.sp` (extracted blocks in the view column). The sampler, the driver and the mirror bank
+are simulated from their extraction with the MOS fingers of each device merged into one instance
+(`make layout`, `aegsampler/fingers.py`), which signoff matches against the schematic before it uses
+it: one PSP instance a finger made the whole circuit six times slower. The corners are typical (tt, 2.5 V, 27
 C), slow (ss, 2.25 V, -40 C) and fast (ff, 2.75 V, 105 C). Each cell is the worst figure at that corner
 over the temperatures, supplies and mismatch samples that the row names. Rows are after the production
 trim unless marked. The table is rewritten by `make post`.
@@ -69,11 +71,22 @@ met and every part that is not built yet, with its reason. The project adds rows
 | ic_emitter_max | stress | at most 3.5 mA | period-mean collector current per emitter, NPN13G2_ICMAX of the process specification, bipolar parameters |
 | thd_grid, feedthrough_grid | trimmed | -34 dBc, -30 dB | the trim code found at 27 C and 2.5 V holds at both supply and both temperature ends, slow and fast processes |
 | droop | model | -31 to 31 mV/ns | the fitted hold droop at typical; 31 mV/ns moves the held value by 1/8 LSB over the 25 ps hold |
+| gain, gain_grid | trimmed | GAIN_LIMITS dB | the held-sample gain at the production code at every corner and over the grid of thd_grid, within 3.5 dB so that an ADC full scale set at typical keeps its range |
+| feedthrough_mismatch_slow, sample_error_mismatch_slow | trimmed | -30 dB, 0.5 LSB | five mismatch samples at the slow corner, each trimmed on its own at 27 C and 2.5 V |
 
-Each drawn block has its own configuration of kind analog (`signoff/follower_inverter.toml`,
-`signoff/sef.toml`, `signoff/cclk_bank.toml`) with zero DRC errors in the kit's deck, an LVS match and
-one row on the block alone: B's bandwidth into the sampler, sef's track bandwidth to H, and the Cclk
-bank's smallest code step.
+Each block has its own configuration of kind analog (`signoff/BLOCK.toml`) with zero DRC errors in the
+kit's deck, an LVS match and one row on the block alone, from a short bench of its own
+(`benches/block_BLOCK.sp`):
+
+| block | row | limit | what the bench does |
+|---|---|---|---|
+| tia | s11 | at most -10 dB | S11 to 10 GHz from 2 x 50 ohm, loaded by the inverter |
+| follower_inverter | bandwidth | at least 25 GHz | B from the TIA's outputs, 30 fF of sampler a side |
+| sef | track_bandwidth | at least 35 GHz | H from the inverter's outputs, clock held in track |
+| cclk_bank | monotonic | at least 0.25 LSB | the smallest step of coupling from one code to the next |
+| clock_buffer | swing | at least 300 mV | ckt - ckh at 20 GHz into both switch pairs of the sampler |
+| driver | bandwidth | at least 60 GHz | from the sampler's followers into 50 ohm and 50 fF |
+| mirror_bank | flat_error | at most 10 % | the sampler's tail current and the hold-cascode sink against their design values |
 
 ## Sign-off
 
@@ -84,7 +97,7 @@ everything that failed is on the pending list. The project writes no checker of 
 judges.
 
 The macro holds no clocked logic, so it has no OpenROAD flow, no logic bench and no logic fault.
-Four planted faults are run by the faults checks:
+Five planted faults are run by the faults checks:
 
 | fault | kind | configuration | caught by |
 |---|---|---|---|
@@ -92,11 +105,12 @@ Four planted faults are run by the faults checks:
 | the driver's input pair resized on one side only, so that side's hold node leaks more | circuit, moves a model figure | aegsampler | droop |
 | the Cclk bank's leaker gate straps drawn down to gnd | layout | aegsampler | lv_max |
 | the Cclk cross-couplings drawn straight | layout | cclk_bank | LVS |
+| one finger of the driver's tail p left off the tail's gate line | layout | driver | LVS |
 
 ## Running it
 
 On a machine with the kit (`$PDK_ROOT/ihp-sg13g2`), ngspice, Icarus Verilog, Magic, KLayout's Python
-module (`$PYTHON_EXE`) and signoff, these two commands do all the set-up. The first draws the core and
+module (`$PYTHON_EXE`) and signoff, these two commands do all the set-up. The first draws every block and
 runs the whole circuit at typical, writing `build/plots/held_samples.png`; the second runs the Python
 tests and then `signoff run` on every configuration in `signoff/`, and fails on `SIGNOFF FAIL` or
 `ERROR`, or when a log of the track or tia_loop bench shows that an operating point fell back to a
