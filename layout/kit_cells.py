@@ -5,7 +5,9 @@
 """
 
 import os
+import shutil
 import sys
+import tempfile
 
 KLAYOUT_PYTHON = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path += [KLAYOUT_PYTHON, os.path.join(KLAYOUT_PYTHON, "pycell4klayout-api", "source", "python")]
@@ -18,7 +20,15 @@ EXTBLOCK = (111, 0)
 
 
 def npn_cells(path, counts):
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    # the PCell library writes its preprocessed modules under fixed names in the temporary
+    # folder, so layout builds that run side by side (the faults checks) need one each
+    private = tempfile.mkdtemp(prefix="kit_cells_")
+    tempfile.tempdir = private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    finally:
+        tempfile.tempdir = None
+        shutil.rmtree(private, ignore_errors=True)
 
     layout = pya.Layout()
     layout.dbu = 0.001

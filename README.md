@@ -101,8 +101,8 @@ Five planted faults are run by the faults checks:
 
 | fault | kind | configuration | caught by |
 |---|---|---|---|
-| the mirror bank's copy cascode drawn as an lv device | circuit | aegsampler | lv_max |
-| the driver's input pair resized on one side only, so that side's hold node leaks more | circuit, moves a model figure | aegsampler | droop |
+| the mirror bank's copy cascode made an lv device | circuit, in schematic and layout alike | aegsampler | lv_max |
+| the driver's input pair resized on one side only, so that side's hold node leaks more | circuit, in schematic and layout alike; moves a model figure | aegsampler | droop |
 | the Cclk bank's leaker gate straps drawn down to gnd | layout | aegsampler | lv_max |
 | the Cclk cross-couplings drawn straight | layout | cclk_bank | LVS |
 | one finger of the driver's tail p left off the tail's gate line | layout | driver | LVS |
@@ -126,7 +126,7 @@ Both create `build/venv` with the packages of `requirements.txt` on first use. F
 | target | what it does |
 |---|---|
 | `make layout` | draws every block that has a script in `layout/` (one Magic Tcl file a block, sharing `layout/shapes.tcl`) into `build/layout/` |
-| `make post` | `signoff run` with the core extracted and the TIA and driver schematic, then rewrites the results table above |
+| `make post` | `signoff run` of `signoff/aegsampler.toml` with every block extracted, then rewrites the results table above |
 | `make trim CORNER=slow` | the production trim at that corner's process, 27 C and 2.5 V, and the trimmed figures at the corner |
 | `make model CORNER=typical` | the model bench at that corner: production trim, the transient, the fit and the Icarus runs |
 | `make datasheet` | writes `doc/datasheet.md` and its plots from the last `signoff run` of `signoff/aegsampler.toml` |
