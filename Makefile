@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: sim test pytest signoff post trim model corners crossed levels clean
+.PHONY: sim test pytest signoff post trim model corners crossed levels clean second-draw
 
 $(VENV)/.installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -100,7 +100,11 @@ crossed: $(VENV)/.installed layout
 .PHONY: datasheet
 
 datasheet: $(VENV)/.installed
-	python3 -m aegsampler.datasheet build/signoff/aegsampler doc/datasheet.md
+	python3 -m aegsampler.datasheet build/signoff/aegsampler doc/datasheet.md build/second_draw
+
+# five more mismatch samples at typical, of another seed, for the datasheet's trim codes
+second-draw: $(VENV)/.installed layout
+	signoff sim $(CONFIG) trimmed --corner typical --samples 5 --seed 1 --out build/second_draw
 
 levels: $(VENV)/.installed layout
 	signoff sim crossed/aegsampler.toml levels --corner slow,typical,fast,slow_high_cold --samples 0

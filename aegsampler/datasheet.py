@@ -421,6 +421,23 @@ def bench_runs(run, bench, needed, corners):
     return sorted(runs, key=lambda item: (key(item["place"]), item["folder"].name))
 
 
+def second_draw(folder, corners):
+    """(sample, code) of each mismatch sample of a second draw's trimmed runs (make second-draw)."""
+    trimmed = Path(folder) / "spec" / "trimmed"
+    if not trimmed.is_dir():
+        raise MeasurementError(f"{trimmed}: no trimmed runs of a second draw (make second-draw makes them)")
+    codes = []
+    for path in sorted(item for item in trimmed.iterdir() if item.is_dir()):
+        place = parse_folder(path.name, corners)
+        if place.sample is None:
+            continue
+        figures, _ = read_log(path / "command.log", ("code", "feedthrough_db", "gain_db"))
+        codes.append((place.sample, int(figures["code"])))
+    if not codes:
+        raise MeasurementError(f"{trimmed}: no mismatch sample among the runs")
+    return codes
+
+
 def read_response(path):
     """Frequency and gain in dB from the track deck's wrdata file, with or without a header."""
     if not path.is_file():
@@ -517,7 +534,7 @@ def spectrum_dbc(samples, cycles, source):
 
 # collection
 
-def collect(run, configs=CONFIGS, readme=README):
+def collect(run, configs=CONFIGS, readme=README, second=None):
     """Everything the datasheet shows; every problem found is reported at once."""
     run = Path(run)
     if not run.is_dir():
@@ -541,6 +558,8 @@ def collect(run, configs=CONFIGS, readme=README):
     section("responses", lambda: {name: read_response(run / "spec" / "track" / name / RESPONSE)
                                   for name in PLOT_CORNERS})
     section("model", lambda: read_model(run))
+    if second is not None:
+        section("second", lambda: second_draw(second, corners))
     sim = run / "spec" / "sim" / TYPICAL / "sim.dat"
     if not sim.is_file():
         problems.append(f"{sim}: no such file")
@@ -698,7 +717,7 @@ def code_section(sheet):
     rows = [[corner, DASH if sample is None else str(sample), str(len(codes)),
              ", ".join(code_name(code) for code in sorted(set(codes)))]
             for (corner, sample), codes in groups.items()]
-    return [
+    lines = [
         "## Trim codes", "",
         f"The production code found by the trimmed bench at each corner and mismatch sample "
         f"({core_view(sheet)}, signoff run, trimmed bench). Runs counts the bench's runs at that "
@@ -706,6 +725,17 @@ def code_section(sheet):
         *table(["corner", "mismatch sample", "runs", "code"], rows),
         "",
     ]
+    if sheet.get("second"):
+        first = [codes[0] for (corner, sample), codes in groups.items() if corner == TYPICAL and sample]
+        second = [code for _, code in sheet["second"]]
+        every = first + second
+        lines += [
+            f"A second draw of {len(second)} mismatch samples at the typical corner (`make second-draw`, "
+            f"{core_view(sheet)}, trimmed bench) trims to "
+            f"{', '.join(code_name(code) for code in second)}. Over the {len(every)} samples of both "
+            f"draws the code runs from {code_name(min(every))} to {code_name(max(every))}.", "",
+        ]
+    return lines
 
 
 def model_section(sheet):
@@ -808,10 +838,10 @@ def draw(sheet, folder):
                          titles["model_spectrum.png"])
 
 
-def build(run, output, configs=CONFIGS, readme=README):
+def build(run, output, configs=CONFIGS, readme=README, second=None):
     output = Path(output)
     folder = output.parent / "plots"
-    sheet = collect(run, configs, readme)
+    sheet = collect(run, configs, readme, second)
     layout = folder / "layout.png"
     if not layout.is_file() or not layout.read_bytes().startswith(b"\x89PNG"):
         raise MeasurementError(f"{layout}: no layout plot (python3 -m aegsampler.layout_plot makes it)")
@@ -824,11 +854,11 @@ def build(run, output, configs=CONFIGS, readme=README):
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: python3 -m aegsampler.datasheet RUN OUT.md", file=sys.stderr)
+    if len(argv) not in (3, 4):
+        print("usage: python3 -m aegsampler.datasheet RUN OUT.md [SECOND_DRAW_RUN]", file=sys.stderr)
         return 2
     try:
-        build(argv[1], argv[2])
+        build(argv[1], argv[2], second=argv[3] if len(argv) == 4 else None)
     except (MeasurementError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

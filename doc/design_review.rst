@@ -269,9 +269,10 @@ draw). Rows 23 to 26 are its findings.
      - At slow, 2.25 V, -40 C the driver's tail drains fall to 0.065 V late in track and sit at 0.163 V,
        where the short-channel tails carry less than their current.
      - costs margin; threatens the assembly
-     - The driver's tail current now falls with temperature (half of it near-PTAT), which leaves the
-       tails more drain voltage at -40 C. The assembled macro's slow rows at a lowered supply belong to
-       the macro's own configuration, which is not built yet.
+     - Not recovered. Half of the driver's tail current now comes from the near-PTAT line, but with every
+       block extracted the drains still fall to 0.10 V late in track and sit at 0.24 V in hold at that
+       corner, where every row is met. The slow rows at the supply lowered by the assembly's computed
+       drop belong to the macro's own configuration, which is not built yet.
      - the levels table (driver emitters, least and mean, at slow, 2.25 V, -40 C)
    * - 26
      - Over ten mismatch samples of two draws the trimmed code runs from 9 to 15 against 9 without

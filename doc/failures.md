@@ -71,6 +71,49 @@ specification's current-density table allows 0.3 mA a contact. The TIA's loads a
 that keeps its resistance, computed with the model's 35 ohm um of head resistance. The clock buffer's
 70 ohm loads (4 um, 3.3 mA of contacts) carry 1.63 mA on average and peaks of 3.57 mA, and were left.
 
+## Driver cascode saturated with the driver on the new bias
+
+With half of the driver's diode current on the near-PTAT line its tails carry about 10 mA at fast,
+105 C, 2.75 V, and the stress bench read vce_int_min 0.180 V at the driver's cascode (six emitters,
+1.67 mA each, 0.335 V at the pins; every block extracted, `signoff sim` of the stress bench at fast).
+The driver's supply pin fed only the cascodes' bases, so those bases moved to the sampler's
+hold-cascode base line, about 0.36 V below vcc: 0.270 V at the same point, where the least is now the
+sampler's track switch.
+
+## Cclk bank centred on the mismatch samples
+
+The trimmed codes with every block extracted, for three sizes of the fixed MIM (signoff runs, typical
+unless named):
+
+| fixed MIM | nominal | five samples at typical | five samples at slow |
+|---|---|---|---|
+| 1.68 um (before the repair, core extracted and the other blocks schematics) | 1001 | 1010 to 1101 | not run |
+| 2.2 um | 0010 | 0001, 0100, 0010, 1010, 0001 | 0001, 0100, 0101, 1111, 0000 |
+| 2.07 um | 0011 | 0010, 0100, 0011, 1010, 0001 | 0001, 0100, 0101, 1111, 0001 |
+
+The steps from one size to the next are about 0.45 um2 of MIM a code. Mismatch moves the null up from
+the nominal one by as much as seven codes at typical, and the sample at 1111 at slow is not a null (next
+entry).
+
+## A slow mismatch sample's trim reads the wrong hold window
+
+Slow sample 4 reads -15 to -22 dB of feedthrough at every code at the trim conditions, so its trim takes
+1111, while the same sample reads -41.6 dB at its corner with that code. In that sample the output
+starts to move about 5 ps before the acquisition at the end of each hold, and the folded output slope
+crosses a tenth of its range there: the clock-to-output delay reads 2.5 ps against 8.7 ps for the
+nominal slow circuit, so the reads at 50 % to 80 % of each window fall into the next acquisition. Not
+fixed: a delay taken from the acquisition's own edge changes every figure of the trim and the rows, and
+was left for the assembled macro. The rows feedthrough_mismatch_slow and sample_error_mismatch_slow read
+-34.91 dB and 0.322 LSB over the five slow samples (extracted blocks, signoff run).
+
+## Parallel layout builds collided in the temporary folder
+
+The faults checks run their builds side by side, and one failed with "FileNotFoundError:
+/tmp/via_stack_code_pre.py" while drawing the clock buffer: the kit's KLayout PCell library writes its
+preprocessed modules under fixed names in the temporary folder, so two npn builds at once removed each
+other's files. `layout/kit_cells.py` now gives the library a folder of its own. The failure surfaced only
+because `make layout` now reads Magic's log for errors.
+
 ## Layout of the last four blocks
 
 - The drawn driver's ep and en buses side by side on Metal3, with en's drains under ep, coupled 19 fF
