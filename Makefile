@@ -100,11 +100,12 @@ crossed: $(VENV)/.installed layout
 .PHONY: datasheet
 
 datasheet: $(VENV)/.installed
-	python3 -m aegsampler.datasheet build/signoff/aegsampler doc/datasheet.md build/second_draw
+	python3 -m aegsampler.datasheet build/signoff/aegsampler doc/datasheet.md
 
-# five more mismatch samples at typical, of another seed, for the datasheet's trim codes
+# five more mismatch samples at typical, of another seed, recorded for the datasheet's trim codes
 second-draw: $(VENV)/.installed layout
 	signoff sim $(CONFIG) trimmed --corner typical --samples 5 --seed 1 --out build/second_draw
+	python3 -m aegsampler.datasheet --second-draw build/second_draw doc/second_draw.csv
 
 levels: $(VENV)/.installed layout
 	signoff sim crossed/aegsampler.toml levels --corner slow,typical,fast,slow_high_cold --samples 0

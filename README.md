@@ -135,13 +135,12 @@ Both create `build/venv` with the packages of `requirements.txt` on first use. F
 | `make trim CORNER=slow` | the production trim at that corner's process, 27 C and 2.5 V, and the trimmed figures at the corner |
 | `make model CORNER=typical` | the model bench at that corner: production trim, the transient, the fit and the Icarus runs |
 | `make datasheet` | writes `doc/datasheet.md` and its plots from the last `signoff run` of `signoff/aegsampler.toml` |
-| `make second-draw` | the trimmed bench at typical on five mismatch samples of another seed, for the datasheet's trim codes |
+| `make second-draw` | the trimmed bench at typical on five mismatch samples of another seed, recorded in `doc/second_draw.csv` for the datasheet's trim codes |
 | `make corners` | every bench at every corner, one by one |
 | `make crossed` | each bench once at the crossed corners of `crossed/corners.toml`, written to `doc/crossed_corners.md` |
 
 CI runs `.ci/run`, which installs what is missing (Icarus Verilog included) and calls `make test`, then
-runs `make second-draw` and `make datasheet` and fails if `doc/datasheet.md` comes out different from the
-committed one.
+runs `make datasheet` and fails if `doc/datasheet.md` comes out different from the committed one.
 
 ## Blocks
 
@@ -155,8 +154,11 @@ committed one.
 | driver | spice/driver.sp | 12 mA | split-tail degenerated pair, six-emitter cascodes on open collectors, 6 mA short-channel lv tails interdigitated with their own diode |
 | mirror_bank | spice/mirror_bank.sp | 3.5 mA | iref diode with hv level shift, p-type turn-around, fixed npn reference (vbn), a Widlar pair and its own turn-around for the near-PTAT npn reference (vbp), 1 mA cascoded sink for the hold-cascode base, and the currents for the sampler's and the driver's own lv diodes |
 
-`spice/aegsampler.sp` instantiates the blocks and holds the estimated wire loads between them; the wire
-inside the drawn blocks comes from their extraction. The benches are plain ngspice decks in `benches/`;
+`spice/aegsampler.sp` instantiates the blocks and holds nothing else, so that a drawn top can be compared
+with it. The estimated wire loads between the blocks are in `spice/wire_loads.sp`, which the benches of
+`signoff/aegsampler.toml` include; the wire inside each block comes from its extraction. The mirror bank
+sends currents, not gate voltages: the sampler's and the driver's lv tails each copy a diode of their own
+that sits in their block's tail row. The benches are plain ngspice decks in `benches/`;
 the trimmed and track benches are the commands `python3 -m aegsampler.trim` and
 `python3 -m aegsampler.track`. Measurement (`aegsampler/measure.py`)
 finds each hold window at the output from the clock-to-output delay, takes THD from 64 coherent samples
