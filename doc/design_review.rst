@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reading and arithmetic against the kit's VBIC model cards and
 the SG13G2 process specification (rows 1 to 11). The first transistor-level cut was then read and run
 block by block, and its planned repair read again (rows 12 to 22, numbered as in that review). Rows S1 to
-S8 were found in simulation while building, and rows 23 to 31 come from the reviews of the drawn core and
+S9 were found in simulation while building, and rows 23 to 31 come from the reviews of the drawn core and
 of the plan for the drawn macro and the pair. Each row names the test or signoff run that now covers it.
 "Open" means the row is still listed in ``signoff/pending`` or as a listed miss of the test suite.
 
@@ -230,6 +230,15 @@ Found in simulation
      - The track pole is the one whose model comes closest to the whole output waveform, with the output
        allowed a lag of its own.
      - tests/test_model.py; the model bench's fitted pole
+   * - S9
+     - One mismatch sample at the slow process starts to move its output about 5 ps before each
+       acquisition. The clock-to-output delay then reads 2.5 ps against 8.7 ps, the reads at 50 % to
+       80 % of each window fall into the next acquisition, and the trim of that sample reads -15 to
+       -22 dB at every code and takes 1111.
+     - hides a sample's trim
+     - Open. The same sample reads -41.6 dB at its corner with that code; the delay taken from the
+       acquisition's own edge would change every figure and is left for the assembled macro.
+     - row feedthrough_mismatch_slow; doc/failures.md
 
 Drawn core
 ----------
@@ -278,8 +287,10 @@ draw). Rows 23 to 26 are its findings.
      - Over ten mismatch samples of two draws the trimmed code runs from 9 to 15 against 9 without
        mismatch, so a die three sigma out cannot reach its null.
      - costs yield margin
-     - The fixed part of the Cclk bank is larger (2.2 um against 1.68 um), which moves every null down
-       by about five codes, so that the mismatch samples' codes sit mid range.
+     - The fixed part of the Cclk bank is larger (2.07 um against 1.68 um). With every block extracted the
+       nominal code is 0011 and ten samples of two draws trim to 0001 to 1010 (doc/failures.md). Mismatch
+       still moves the null up by as much as seven codes, so the range above the nominal code is kept
+       larger than the range below it.
      - rows feedthrough_mismatch, feedthrough_mismatch_slow; the trim codes over ten samples in the
        datasheet
 

@@ -12,7 +12,7 @@ hold-mode feedthrough cancelled by a cross-coupled capacitor bank (Cclk) that a 
                     (inverter, RL)  ◀── hold dump (Q3, Q5)  ▲
                          B ──▶ cclk_bank (cross-coupled, trim<3:0>) ──▶ H
  clkp/clkn ─▶ clock_buffer (fan-out 2) ──▶ switch pairs Q3/Q4 in sef
- iref ─▶ mirror_bank ─▶ every tail, and the hold-cascode bias
+ iref ─▶ mirror_bank ─▶ fixed (vbn) and near-PTAT (vbp) npn lines, lv diode currents, hold-cascode bias
 ```
 
 ## Pins
@@ -59,7 +59,7 @@ trim[3:0] sets the Cclk bank that cancels hold-mode feedthrough. The production 
 
 ## Specification
 
-Every row comes from one `signoff run` of `signoff/aegsampler.toml`, which ended SIGNOFF PASS. The view is extracted core when the run simulated the drawn blocks (cclk_bank, follower_inverter, sef) as Magic extractions and the other blocks as schematics, and model for rows of the behavioural model. Rows are taken after the production trim unless their definition says otherwise. A stretch row is printed and gates nothing.
+Every row comes from one `signoff run` of `signoff/aegsampler.toml`, which ended SIGNOFF PASS. The view is extracted blocks when the run simulated every block from its layout's extraction (cclk_bank, clock_buffer, driver, follower_inverter, mirror_bank, sef, tia) with only the wires between the blocks estimated, extracted core when some blocks were schematics, and model for rows of the behavioural model. Rows are taken after the production trim unless their definition says otherwise. A stretch row is printed and gates nothing.
 
 | row | definition | conditions |
 |---|---|---|
@@ -85,151 +85,175 @@ Every row comes from one `signoff run` of `signoff/aegsampler.toml`, which ended
 | feedthrough_grid | feedthrough after trim, the code held from the trim conditions, at each supply and temperature end | slow and fast corners, at 2.25 and 2.75 V by -40 and 105 C |
 | vce_int_min | least intrinsic Vce (pin Vce less Ic times the model card's rcx + rci for the device's Nx) of any npn13G2 that carries at least 0.1 mA per emitter, clock and input running, after the first two clock periods | every corner, at 2.25 and 2.75 V by -40 and 105 C |
 | ic_emitter_max | largest collector current per emitter of any npn13G2, averaged over each whole clock period after the first two; 3.5 mA is NPN13G2_ICMAX of the SG13G2 process specification, bipolar parameters | every corner, at 2.25 and 2.75 V by -40 and 105 C |
+| gain | held-sample gain from the input pins to the output at the production code; 3.5 dB wide, so that an ADC full scale set at typical keeps its range | every corner, at its own supply and temperature |
+| gain_grid | held-sample gain as above at each supply and temperature end, the code held from the trim conditions | slow and fast corners, at 2.25 and 2.75 V by -40 and 105 C |
+| feedthrough_mismatch_slow | feedthrough after trim for each of 5 fixed-seed mismatch samples at the slow corner, each trimmed on its own at 27 C and 2.5 V | 5 fixed-seed mismatch samples at the slow corner, at its own supply and temperature |
+| sample_error_mismatch_slow | largest error of the held output after trim against one fitted sine, in 5-bit LSB, for each of 5 fixed-seed mismatch samples at the slow corner | 5 fixed-seed mismatch samples at the slow corner, at its own supply and temperature |
 
 Min and max are taken over every corner, supply, temperature and mismatch sample that the row ran. Typ is the figure at the typical corner's own supply and temperature without mismatch, and a dash means that the row was not run there. Worst at names the place of the figure that is judged against the limit.
 
 | row | limit | min | typ | max | unit | worst at | status |
 |---|---|---|---|---|---|---|---|
-| thd | at most -34 | -45.69 | -44.19 | -42.94 | dBc | fast, 2.75 V, 105 C | met |
-| thd_mismatch | at most -34 | -44.63 | – | -43.24 | dBc | typical, 2.5 V, 27 C, sample 2 | met |
-| bandwidth | at least 20 | 23.52 | 29.25 | 36.26 | GHz | slow, 2.25 V, 105 C | met |
-| s11 | at most -10 | -42.53 | -39.97 | -22.14 | dB | slow, 2.25 V, 105 C | met |
-| feedthrough | at most -30 | -56.56 | -56.56 | -40 | dB | slow, 2.25 V, -40 C | met |
-| feedthrough_mismatch | at most -30 | -70.5 | – | -56.24 | dB | typical, 2.5 V, 27 C, sample 3 | met |
-| feedthrough_untrimmed | printed | -52.11 | -52.11 | -39.06 | dB | – | printed (stretch) |
-| vce | at most 1.6 | 1.391 | – | 1.501 | V | fast, 2.75 V, 105 C | met |
-| veb_reverse | at most 1.0 | 0.0013 | – | 0.0014 | V | typical, 2.75 V, -40 C | met |
-| power | at most 200 | 116.9 | 116.9 | 116.9 | mW | typical, 2.5 V, 27 C | met |
-| function_typical | at most 0.5 | 0.1876 | 0.1876 | 0.1876 | LSB | typical, 2.5 V, 27 C | met |
-| function | at most 0.5 | 0.1876 | 0.1876 | 0.2374 | LSB | fast, 2.75 V, 105 C | met |
-| tia_stability | at least 45 | 92.34 | 94.21 | 96.95 | deg | fast, 2.75 V, -40 C | met |
-| model_thd | at most 2 | -0.11 | -0.11 | -0.11 | dB | typical, 2.5 V, 27 C | met |
-| noise | at most 8 | 3.832 | 4.177 | 4.653 | nV/rtHz | fast, 2.75 V, 105 C | met (stretch) |
-| sfdr | at least 38 | 46.22 | 46.22 | 46.22 | dB | typical, 2.5 V, 27 C | met (stretch) |
-| droop | -31 to 31 | 2.563 | 2.563 | 2.563 | mV/ns | typical, 2.5 V, 27 C | met |
-| lv_max | at most 1.65 | 1.261 | – | 1.38 | V | fast, 2.75 V, -40 C | met |
-| thd_grid | at most -34 | -46.25 | – | -42.49 | dBc | fast, 2.25 V, 105 C | met |
-| feedthrough_grid | at most -30 | -53.19 | – | -38.16 | dB | slow, 2.25 V, 105 C | met |
-| vce_int_min | at least 0.2 | 0.2241 | – | 0.3832 | V | slow, 2.75 V, 105 C | met |
-| ic_emitter_max | at most 3.5 | 1.389 | – | 1.688 | mA | fast, 2.75 V, -40 C | met |
+| thd | at most -34 | -50.15 | -47.16 | -45 | dBc | slow, 2.25 V, -40 C | met |
+| thd_mismatch | at most -34 | -48.06 | – | -45.99 | dBc | typical, 2.5 V, 27 C, sample 5 | met |
+| bandwidth | at least 20 | 26.36 | 33.75 | 43.12 | GHz | slow, 2.25 V, 105 C | met |
+| s11 | at most -10 | -39.02 | -37.91 | -23.56 | dB | slow, 2.25 V, 105 C | met |
+| feedthrough | at most -30 | -57.76 | -57.76 | -43.54 | dB | fast, 2.75 V, 105 C | met |
+| feedthrough_mismatch | at most -30 | -70.64 | – | -52.43 | dB | typical, 2.5 V, 27 C, sample 5 | met |
+| feedthrough_untrimmed | printed | -38.33 | -32.64 | -28.83 | dB | – | printed (stretch) |
+| vce | at most 1.6 | 1.456 | – | 1.542 | V | slow, 2.75 V, -40 C | met |
+| veb_reverse | at most 1.0 | 0.0415 | – | 0.0919 | V | fast, 2.75 V, -40 C | met |
+| power | at most 200 | 121.6 | 121.6 | 121.6 | mW | typical, 2.5 V, 27 C | met |
+| function_typical | at most 0.5 | 0.118 | 0.118 | 0.118 | LSB | typical, 2.5 V, 27 C | met |
+| function | at most 0.5 | 0.1128 | 0.118 | 0.2063 | LSB | slow, 2.25 V, -40 C | met |
+| tia_stability | at least 45 | 91.34 | 92.43 | 94.24 | deg | fast, 2.75 V, 27 C | met |
+| model_thd | at most 2 | -0.21 | -0.21 | -0.21 | dB | typical, 2.5 V, 27 C | met |
+| noise | at most 8 | 3.825 | 3.972 | 4.09 | nV/rtHz | fast, 2.75 V, 105 C | met (stretch) |
+| sfdr | at least 38 | 47.35 | 47.35 | 47.35 | dB | typical, 2.5 V, 27 C | met (stretch) |
+| droop | -31 to 31 | -17.32 | -17.32 | -17.32 | mV/ns | typical, 2.5 V, 27 C | met |
+| lv_max | at most 1.65 | 1.286 | – | 1.393 | V | slow, 2.75 V, -40 C | met |
+| thd_grid | at most -34 | -50.15 | – | -44.38 | dBc | fast, 2.25 V, -40 C | met |
+| feedthrough_grid | at most -30 | -62.9 | – | -37.69 | dB | slow, 2.75 V, 105 C | met |
+| vce_int_min | at least 0.2 | 0.2054 | – | 0.3895 | V | slow, 2.75 V, 105 C | met |
+| ic_emitter_max | at most 3.5 | 1.093 | – | 1.481 | mA | fast, 2.75 V, 105 C | met |
+| gain | -0.6 to 2.9 | 0.488 | 1.133 | 2.143 | dB | fast, 2.75 V, 105 C | met |
+| gain_grid | -0.6 to 2.9 | -0.356 | – | 2.651 | dB | slow, 2.75 V, 105 C | met |
+| feedthrough_mismatch_slow | at most -30 | -52.33 | – | -34.91 | dB | slow, 2.25 V, -40 C, sample 2 | met |
+| sample_error_mismatch_slow | at most 0.5 | 0.216 | – | 0.322 | LSB | slow, 2.25 V, -40 C, sample 2 | met |
 
 Each corner's cell gives its figure, or the least and greatest figure where the row ran several supplies, temperatures or samples there. A dash marks a corner that the row does not name.
 
 | row | typical | slow | fast | unit | view | run |
 |---|---|---|---|---|---|---|
-| thd | -44.19 | -45.69 | -42.94 | dBc | extracted core | signoff run, trimmed bench |
-| thd_mismatch | -44.63 to -43.24 | – | – | dBc | extracted core | signoff run, trimmed bench |
-| bandwidth | 26.96 to 30.88 | 23.52 to 25.87 | 31.05 to 36.26 | GHz | extracted core | signoff run, track bench |
-| s11 | -42.53 to -30.67 | -26.84 to -22.14 | -32.47 to -24.4 | dB | extracted core | signoff run, track bench |
-| feedthrough | -56.56 | -40 | -46.6 | dB | extracted core | signoff run, trimmed bench |
-| feedthrough_mismatch | -70.5 to -56.24 | – | – | dB | extracted core | signoff run, trimmed bench |
-| feedthrough_untrimmed | -52.11 | -39.06 | -42 | dB | extracted core | signoff run, trimmed bench |
-| vce | 1.404 to 1.461 | 1.422 to 1.431 | 1.391 to 1.501 | V | extracted core | signoff run, stress bench |
-| veb_reverse | 0.0014 | 0.0014 | 0.0013 | V | extracted core | signoff run, stress bench |
-| power | 116.9 | – | – | mW | extracted core | signoff run, sim bench |
-| function_typical | 0.1876 | – | – | LSB | extracted core | signoff run, sim bench |
-| function | 0.1876 | 0.2207 | 0.2374 | LSB | extracted core | signoff run, sim bench |
-| tia_stability | 93.57 to 95.58 | 94.81 to 96.95 | 92.34 to 94.53 | deg | extracted core | signoff run, tia_loop bench |
-| model_thd | -0.11 | – | – | dB | model against the extracted core | signoff run, model bench |
-| noise | 4.177 | 3.832 | 4.653 | nV/rtHz | extracted core | signoff run, track bench |
-| sfdr | 46.22 | – | – | dB | model | signoff run, model bench |
-| droop | 2.563 | – | – | mV/ns | extracted core | signoff run, model bench |
-| lv_max | 1.261 to 1.351 | 1.272 to 1.35 | 1.377 to 1.38 | V | extracted core | signoff run, stress bench |
-| thd_grid | – | -46.25 to -43.72 | -44 to -42.49 | dBc | extracted core | signoff run, trimmed bench |
-| feedthrough_grid | – | -44.17 to -38.16 | -53.19 to -42.88 | dB | extracted core | signoff run, trimmed bench |
-| vce_int_min | 0.2508 to 0.3656 | 0.2241 to 0.3349 | 0.2355 to 0.3832 | V | extracted core | signoff run, stress bench |
-| ic_emitter_max | 1.49 to 1.639 | 1.389 to 1.58 | 1.559 to 1.688 | mA | extracted core | signoff run, stress bench |
+| thd | -47.16 | -45 | -50.15 | dBc | extracted blocks | signoff run, trimmed bench |
+| thd_mismatch | -48.06 to -45.99 | – | – | dBc | extracted blocks | signoff run, trimmed bench |
+| bandwidth | 31.14 to 35.72 | 26.36 to 29.1 | 36.84 to 43.12 | GHz | extracted blocks | signoff run, track bench |
+| s11 | -39.02 to -35.24 | -24.66 to -23.56 | -28.04 to -27.03 | dB | extracted blocks | signoff run, track bench |
+| feedthrough | -57.76 | -56.94 | -43.54 | dB | extracted blocks | signoff run, trimmed bench |
+| feedthrough_mismatch | -70.64 to -52.43 | – | – | dB | extracted blocks | signoff run, trimmed bench |
+| feedthrough_untrimmed | -32.64 | -28.83 | -38.33 | dB | extracted blocks | signoff run, trimmed bench |
+| vce | 1.456 to 1.534 | 1.484 to 1.542 | 1.486 to 1.525 | V | extracted blocks | signoff run, stress bench |
+| veb_reverse | 0.042 to 0.0906 | 0.0426 to 0.0895 | 0.0415 to 0.0919 | V | extracted blocks | signoff run, stress bench |
+| power | 121.6 | – | – | mW | extracted blocks | signoff run, sim bench |
+| function_typical | 0.118 | – | – | LSB | extracted blocks | signoff run, sim bench |
+| function | 0.118 | 0.2063 | 0.1128 | LSB | extracted blocks | signoff run, sim bench |
+| tia_stability | 92.43 to 92.72 | 93.5 to 94.24 | 91.34 to 91.49 | deg | extracted blocks | signoff run, tia_loop bench |
+| model_thd | -0.21 | – | – | dB | model against the extracted blocks | signoff run, model bench |
+| noise | 3.972 | 3.825 | 4.09 | nV/rtHz | extracted blocks | signoff run, track bench |
+| sfdr | 47.35 | – | – | dB | model | signoff run, model bench |
+| droop | -17.32 | – | – | mV/ns | extracted blocks | signoff run, model bench |
+| lv_max | 1.286 to 1.391 | 1.345 to 1.393 | 1.376 to 1.376 | V | extracted blocks | signoff run, stress bench |
+| thd_grid | – | -48.51 to -44.88 | -50.15 to -44.38 | dBc | extracted blocks | signoff run, trimmed bench |
+| feedthrough_grid | – | -62.9 to -37.69 | -54.95 to -43.54 | dB | extracted blocks | signoff run, trimmed bench |
+| vce_int_min | 0.2402 to 0.3608 | 0.2054 to 0.3296 | 0.2698 to 0.3895 | V | extracted blocks | signoff run, stress bench |
+| ic_emitter_max | 1.112 to 1.368 | 1.093 to 1.262 | 1.126 to 1.481 | mA | extracted blocks | signoff run, stress bench |
+| gain | 1.133 | 0.488 | 2.143 | dB | extracted blocks | signoff run, trimmed bench |
+| gain_grid | – | -0.356 to 0.488 | 2.143 to 2.651 | dB | extracted blocks | signoff run, trimmed bench |
+| feedthrough_mismatch_slow | – | -52.33 to -34.91 | – | dB | extracted blocks | signoff run, trimmed bench |
+| sample_error_mismatch_slow | – | 0.216 to 0.322 | – | LSB | extracted blocks | signoff run, trimmed bench |
 
 ## Gain
 
-The held-sample gain is the gain of the mid-hold samples from the input at the pins to the output, at the production code and at the run's own supply and temperature (extracted core, signoff run, trimmed bench).
+The held-sample gain is the gain of the mid-hold samples from the input at the pins to the output, at the production code and at the run's own supply and temperature (extracted blocks, signoff run, trimmed bench).
 
 | corner | vcc (V) | temperature (C) | mismatch sample | code | gain (dB) |
 |---|---|---|---|---|---|
-| typical | 2.5 | 27 | – | 1001 | 0.922 |
-| typical | 2.5 | 27 | 1 | 1100 | 0.801 |
-| typical | 2.5 | 27 | 2 | 1010 | 1.415 |
-| typical | 2.5 | 27 | 3 | 1101 | 0.734 |
-| typical | 2.5 | 27 | 4 | 1011 | 1.551 |
-| typical | 2.5 | 27 | 5 | 1101 | 0.911 |
-| slow | 2.25 | -40 | – | 1000 | 1.367 |
-| slow | 2.25 | 105 | – | 1000 | -1.767 |
-| slow | 2.75 | -40 | – | 1000 | 0.503 |
-| slow | 2.75 | 105 | – | 1000 | -1.780 |
-| fast | 2.25 | -40 | – | 1001 | 3.653 |
-| fast | 2.25 | 105 | – | 1001 | 0.741 |
-| fast | 2.75 | -40 | – | 1001 | 3.387 |
-| fast | 2.75 | 105 | – | 1001 | 0.865 |
+| typical | 2.5 | 27 | – | 0011 | 1.133 |
+| typical | 2.5 | 27 | 1 | 0010 | 0.958 |
+| typical | 2.5 | 27 | 2 | 0100 | 1.200 |
+| typical | 2.5 | 27 | 3 | 0011 | 0.998 |
+| typical | 2.5 | 27 | 4 | 1010 | 1.236 |
+| typical | 2.5 | 27 | 5 | 0001 | 0.839 |
+| slow | 2.25 | -40 | – | 0010 | 0.488 |
+| slow | 2.25 | 105 | – | 0010 | -0.213 |
+| slow | 2.75 | -40 | – | 0010 | 0.060 |
+| slow | 2.75 | 105 | – | 0010 | -0.356 |
+| slow | 2.25 | -40 | 1 | 0001 | 0.311 |
+| slow | 2.25 | -40 | 2 | 0100 | 0.566 |
+| slow | 2.25 | -40 | 3 | 0101 | 0.379 |
+| slow | 2.25 | -40 | 4 | 1111 | 0.561 |
+| slow | 2.25 | -40 | 5 | 0001 | 0.071 |
+| fast | 2.25 | -40 | – | 0011 | 2.651 |
+| fast | 2.25 | 105 | – | 0011 | 2.212 |
+| fast | 2.75 | -40 | – | 0011 | 2.449 |
+| fast | 2.75 | 105 | – | 0011 | 2.143 |
 
-The gain spreads over 5.433 dB, from -1.780 dB (slow, 2.75 V, 105 C) to 3.653 dB (fast, 2.25 V, -40 C).
+The gain spreads over 3.007 dB, from -0.356 dB (slow, 2.75 V, 105 C) to 2.651 dB (fast, 2.25 V, -40 C).
 
-The track bench gives the track-mode gain at 1 GHz at the trimmed code. It is referred to the source voltage ahead of the 2 x 50 ohm source resistors, so the matched input makes it read about 6 dB below a gain referred to the pins (extracted core, signoff run, track bench).
+The track bench gives the track-mode gain at 1 GHz at the trimmed code. It is referred to the source voltage ahead of the 2 x 50 ohm source resistors, so the matched input makes it read about 6 dB below a gain referred to the pins (extracted blocks, signoff run, track bench).
 
 | corner | vcc (V) | temperature (C) | code | track gain (dB) |
 |---|---|---|---|---|
-| typical | 2.5 | -40 | 1001 | -4.053 |
-| typical | 2.5 | 27 | 1001 | -4.925 |
-| typical | 2.5 | 105 | 1001 | -6.122 |
-| slow | 2.25 | -40 | 1000 | -3.920 |
-| slow | 2.25 | 27 | 1000 | -5.526 |
-| slow | 2.25 | 105 | 1000 | -6.975 |
-| fast | 2.75 | -40 | 1001 | -3.120 |
-| fast | 2.75 | 27 | 1001 | -4.062 |
-| fast | 2.75 | 105 | 1001 | -5.288 |
+| typical | 2.5 | -40 | 0011 | -4.579 |
+| typical | 2.5 | 27 | 0011 | -4.707 |
+| typical | 2.5 | 105 | 0011 | -4.947 |
+| slow | 2.25 | -40 | 0010 | -4.731 |
+| slow | 2.25 | 27 | 0010 | -5.178 |
+| slow | 2.25 | 105 | 0010 | -5.633 |
+| fast | 2.75 | -40 | 0011 | -3.822 |
+| fast | 2.75 | 27 | 0011 | -3.956 |
+| fast | 2.75 | 105 | 0011 | -4.173 |
 
 ## Trim codes
 
-The production code found by the trimmed bench at each corner and mismatch sample (extracted core, signoff run, trimmed bench). Runs counts the bench's runs at that corner or sample, each of which trims again.
+The production code found by the trimmed bench at each corner and mismatch sample (extracted blocks, signoff run, trimmed bench). Runs counts the bench's runs at that corner or sample, each of which trims again.
 
 | corner | mismatch sample | runs | code |
 |---|---|---|---|
-| typical | – | 1 | 1001 |
-| typical | 1 | 1 | 1100 |
-| typical | 2 | 1 | 1010 |
-| typical | 3 | 1 | 1101 |
-| typical | 4 | 1 | 1011 |
-| typical | 5 | 1 | 1101 |
-| slow | – | 5 | 1000 |
-| fast | – | 5 | 1001 |
+| typical | – | 1 | 0011 |
+| typical | 1 | 1 | 0010 |
+| typical | 2 | 1 | 0100 |
+| typical | 3 | 1 | 0011 |
+| typical | 4 | 1 | 1010 |
+| typical | 5 | 1 | 0001 |
+| slow | – | 5 | 0010 |
+| slow | 1 | 1 | 0001 |
+| slow | 2 | 1 | 0100 |
+| slow | 3 | 1 | 0101 |
+| slow | 4 | 1 | 1111 |
+| slow | 5 | 1 | 0001 |
+| fast | – | 5 | 0011 |
+
+A second draw of 5 mismatch samples at the typical corner, of another seed (`make second-draw`, recorded in doc/second_draw.csv, extracted blocks, trimmed bench), trims to 0010, 0010, 0010, 0010, 0100. Over the 10 samples of both draws the code runs from 0001 to 1010.
 
 ## Behavioural model
 
-The model is fitted to the extracted core at the typical corner with code 1001 (signoff run, model bench).
+The model is fitted to the extracted blocks at the typical corner with code 0011 (signoff run, model bench).
 
 | parameter | value | unit |
 |---|---|---|
-| gain | 1.14 | V/V |
-| track-mode pole | 31.69 | GHz |
-| hold-mode feedthrough | -0.0009546 | V/V |
-| hold droop | 2.563 | mV/ns |
-| third-order coefficient | -2.004 | 1/V^2 |
+| gain | 1.164 | V/V |
+| track-mode pole | 36.2 | GHz |
+| hold-mode feedthrough | -0.001067 | V/V |
+| hold droop | -17.32 | mV/ns |
+| third-order coefficient | -1.739 | 1/V^2 |
 
-THD is compared on the same stimulus and code. The model bench starts its 64 holds 160 clock periods into the transient, after the input's coupling capacitors have settled, so the transistors' THD here sits below the thd row's figure, whose holds start 8 periods in. SFDR is taken over 1024 coherent model samples holding 209 input cycles, at an input amplitude of 0.101 V.
+THD is compared on the same stimulus and code. The model bench starts its 64 holds 160 clock periods into the transient, after the input's coupling capacitors have settled, so the transistors' THD here sits below the thd row's figure, whose holds start 8 periods in. SFDR is taken over 1024 coherent model samples holding 209 input cycles, at an input amplitude of 0.1011 V.
 
 | figure | value | unit | view |
 |---|---|---|---|
-| THD, transistors | -46.11 | dBc | extracted core |
-| THD, model | -46.22 | dBc | model |
-| THD error | -0.1063 | dB | model |
-| SFDR | 46.22 | dB | model |
+| THD, transistors | -47.14 | dBc | extracted blocks |
+| THD, model | -47.34 | dBc | model |
+| THD error | -0.2084 | dB | model |
+| SFDR | 47.35 | dB | model |
 
 ## Plots
 
 ![Held samples](plots/held_samples.png)
 
-Output and mid-hold samples at the typical corner with the mid-scale code (extracted core, signoff run, sim bench).
+Output and mid-hold samples at the typical corner with the mid-scale code (extracted blocks, signoff run, sim bench).
 
 ![Track-mode response](plots/track_response.png)
 
-Track-mode gain from the source at the trimmed code, typical, slow and fast corners (extracted core, signoff run, track bench).
+Track-mode gain from the source at the trimmed code, typical, slow and fast corners (extracted blocks, signoff run, track bench).
 
 ![Trim sweep](plots/trim_feedthrough.png)
 
-Feedthrough of every code at 27 C and 2.5 V at the typical, slow and fast processes, with the chosen code boxed (extracted core, signoff run, trimmed bench).
+Feedthrough of every code at 27 C and 2.5 V at the typical, slow and fast processes, with the chosen code boxed (extracted blocks, signoff run, trimmed bench).
 
 ![Model spectrum](plots/model_spectrum.png)
 
-Spectrum of 1024 model samples with the largest spur marked (model fitted to the extracted core, signoff run, model bench).
+Spectrum of 1024 model samples with the largest spur marked (model fitted to the extracted blocks, signoff run, model bench).
 
 ![Layout](plots/layout.png)
 

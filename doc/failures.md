@@ -91,9 +91,10 @@ unless named):
 | 2.2 um | 0010 | 0001, 0100, 0010, 1010, 0001 | 0001, 0100, 0101, 1111, 0000 |
 | 2.07 um | 0011 | 0010, 0100, 0011, 1010, 0001 | 0001, 0100, 0101, 1111, 0001 |
 
-The steps from one size to the next are about 0.45 um2 of MIM a code. Mismatch moves the null up from
-the nominal one by as much as seven codes at typical, and the sample at 1111 at slow is not a null (next
-entry).
+The steps from one size to the next are about 0.45 um2 of MIM a code. Five samples of a second draw
+(seed 1, `make second-draw`, 2.07 um) trim to 0010, 0010, 0010, 0010 and 0100, so the ten samples at
+typical run from 0001 to 1010. Mismatch moves the null up from the nominal one by as much as seven codes
+at typical, and the sample at 1111 at slow is not a null (next entry).
 
 ## A slow mismatch sample's trim reads the wrong hold window
 
@@ -578,6 +579,14 @@ slow 2.75 V -40 C, read over six periods from the levels.dat of `make levels` (c
 runs without an input, so the effect of the input peaks named above was not measured again.
 
 ## CPU time
+
+With all seven blocks extracted, `make signoff` (the layout build and `signoff run` of the eight
+configurations, every row, the mismatch samples and the four planted faults) took 25 min 49 s of wall time
+and 144 min 49 s of CPU (143 min 19 s user, 1 min 30 s system) on 8 cores, from the shell's `time`, and
+ended SIGNOFF PASS on every configuration. The trimmed bench takes about 4 min of CPU a run. Before the
+fingers were merged, a trimmed run took about 20 min and the run was stopped. The steady start of the
+stimulus added no CPU time, because the trimmed bench keeps its 8 settling periods. The paragraphs below
+are from before the bias repair and the last four blocks.
 
 `.ci/run` on a clean clone with the model bench, its planted fault and the datasheet check took 13 min 29
 s of wall time and 71 min 17 s of CPU (70 min 33 s user, 45 s system) on 8 cores, from the shell's `time`
