@@ -8,9 +8,9 @@
 * mim area, switch width and leaker width double from bit to bit (mim sides trimmed for
 * the fringe), which keeps the steps binary at about 0.54 fF
 
-* fixed part, a single mim sized so that the trimmed codes of the mismatch samples sit mid
-* range: mismatch moves the null up from the nominal one by about three codes on average, so
-* the nominal null sits near code 0100 to 0101
+* fixed part, a single mim sized for the mismatch samples rather than the nominal null:
+* mismatch moves the null up by as much as seven codes, so the nominal null sits low, at code
+* 0011 with every block extracted
 xfp bn hp cap_cmim w=2.07u l=2.07u
 xfn bp hn cap_cmim w=2.07u l=2.07u
 

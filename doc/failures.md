@@ -109,9 +109,9 @@ was left for the assembled macro. The rows feedthrough_mismatch_slow and sample_
 
 ## Parallel layout builds collided in the temporary folder
 
-The faults checks run their builds side by side, and one failed with "FileNotFoundError:
-/tmp/via_stack_code_pre.py" while drawing the clock buffer: the kit's KLayout PCell library writes its
-preprocessed modules under fixed names in the temporary folder, so two npn builds at once removed each
+The faults checks run their builds side by side, and one failed with a FileNotFoundError for
+via_stack_code_pre.py in the temporary folder while drawing the clock buffer: the kit's KLayout PCell
+library writes its preprocessed modules under fixed names there, so two npn builds at once removed each
 other's files. `layout/kit_cells.py` now gives the library a folder of its own. The failure surfaced only
 because `make layout` now reads Magic's log for errors.
 
@@ -129,8 +129,8 @@ because `make layout` now reads Magic's log for errors.
   0.36 um Metal2 pad broke M2.d; a via tower that starts at Metal1 on an rppd head overlaps the
   generator's own via1 row (V1.a, V1.b). Each was moved or resized in the clock buffer.
 - Magic's extraction of the TIA ran for over 10 minutes and left an empty netlist while a Metal1 base
-  lead wider than the npn13G2 base strip lay inside the kit cell's outline. The lead now keeps the
-  strip's own 0.24 um until it leaves the cell.
+  connection wider than the npn13G2 base strip lay inside the kit cell's outline. That Metal1 now keeps
+  the strip's own 0.24 um until it leaves the cell.
 - With guard rings, Magic's MOS generator leaves the ring 0.22 um past the gate ends on the side without
   gate contacts (pSD.i, pSD.j); `set_y_to_guard 0.47` clears it. A Metal2 strap that only meets a kit
   npn cell's emitter Metal2 leaves the emitter open in the extraction; the mirror bank covers the whole
