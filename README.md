@@ -239,4 +239,5 @@ macro comes off this margin.
 
 Further documents: `doc/design_review.rst` (the review's findings and the runs that cover them),
 `doc/failures.md` (design failures met, with cause and fix) and `doc/crossed_corners.md` (the crossed
-corners).
+corners, from the last `make crossed`, which ran before the near-PTAT bias and the last four blocks were
+drawn; it has not been run on this design).

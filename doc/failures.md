@@ -580,6 +580,11 @@ runs without an input, so the effect of the input peaks named above was not meas
 
 ## CPU time
 
+`.ci/run` on a clean clone with an empty HOME (the Python package install, 211 tests, the layout build,
+`signoff run` of the eight configurations and the datasheet check) took 26 min 21 s of wall time and
+147 min 52 s of CPU (146 min 21 s user, 1 min 31 s system) on 8 cores, from the shell's `time`. Every
+configuration ended SIGNOFF PASS and the datasheet came out byte-identical.
+
 With all seven blocks extracted, `make signoff` (the layout build and `signoff run` of the eight
 configurations, every row, the mismatch samples and the four planted faults) took 25 min 49 s of wall time
 and 144 min 49 s of CPU (143 min 19 s user, 1 min 30 s system) on 8 cores, from the shell's `time`, and
