@@ -19,20 +19,6 @@ set clock_buffer {
 kit_npn clock_buffer [list [dict get $clock_buffer pair_nx] [dict get $clock_buffer tail_nx] \
     [dict get $clock_buffer follower_nx] [dict get $clock_buffer follower_tail_nx]]
 
-# metal1 over a whole base or collector strip, which Magic leaves open under a partial overlap
-proc base_strip {x y nx} {
-    global npn_base
-    set span [npn_span $nx]
-    rect metal1 [expr {$x - $span}] [expr {$y + [lindex $npn_base 0]}] \
-        [expr {$x + $span}] [expr {$y + [lindex $npn_base 1]}]
-}
-
-proc collector_strip {x y nx top} {
-    set span [npn_span $nx]
-    lassign [npn_collector $nx] c1 c2
-    rect metal1 [expr {$x - $span}] [expr {$y + $c1}] [expr {$x + $span}] $top
-}
-
 # via1 and via2 on one Metal2 pad, large enough for M2.d
 proc landing {x y} {
     via_at via1 metal1 metal2 $x $y

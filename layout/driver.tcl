@@ -12,13 +12,6 @@ set driver {
 
 kit_npn driver [list [dict get $driver pair_nx] [dict get $driver cascode_nx]]
 
-# one sd column of the tail row onto the metal above, as wide as the column
-proc column_via {cut lower upper x y1 y2} {
-    rect $lower [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
-    rect $upper [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
-    rect $cut [expr {$x - 0.1}] [expr {$y1 + 0.05}] [expr {$x + 0.1}] [expr {$y2 - 0.05}]
-}
-
 # driver, side p left of x = 0 and side n its mirror image
 # rows from the top: cascode base line, cascodes, input pair, en bus, ep bus, tail row, gnd, diode cap
 proc draw_driver {sizes} {

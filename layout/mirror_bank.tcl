@@ -96,13 +96,6 @@ proc strap_y {row k} {
     list [expr {$centre - 0.3}] [expr {$centre + 0.3}]
 }
 
-# one sd column onto the Metal2 above it
-proc column_via {x y1 y2} {
-    rect metal1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
-    rect metal2 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
-    rect via1 [expr {$x - 0.1}] [expr {$y1 + 0.05}] [expr {$x + 0.1}] [expr {$y2 - 0.05}]
-}
-
 # rail columns onto the ring, dummy gates onto their outer column
 proc rail_columns {row} {
     dict with row {}
@@ -129,7 +122,7 @@ proc drain_straps {row nets} {
         rect metal2 $left $y1 $right $y2
         for {set j 0} {$j < [llength $owners]} {incr j} {
             if {[lindex $owners $j] eq $net} {
-                column_via [column_x $row [expr {2 * $j + 2}]] $y1 $y2
+                column_via via1 metal1 metal2 [column_x $row [expr {2 * $j + 2}]] $y1 $y2
             }
         }
     }
@@ -143,7 +136,7 @@ proc diode_strap {row net} {
     rect metal2 [expr {[pad_x $row 1] - 0.39}] $y1 [expr {[pad_x $row [expr {$nf - 2}]] + 0.39}] $y2
     for {set j 0} {$j < [llength $owners]} {incr j} {
         if {[lindex $owners $j] eq $net} {
-            column_via [column_x $row [expr {2 * $j + 2}]] \
+            column_via via1 metal1 metal2 [column_x $row [expr {2 * $j + 2}]] \
                 [min $y1 [expr {$edge - $s * 0.2}]] [max $y1 [expr {$edge - $s * 0.2}]]
         }
     }
@@ -160,21 +153,7 @@ proc trunk {x y1 y2 {half 0.4}} {
 
 proc middle {range} { expr {([lindex $range 0] + [lindex $range 1]) / 2.0} }
 
-# metal1 over a whole base or collector strip, which Magic leaves open under a partial overlap
-proc base_strip {x y nx} {
-    global npn_base
-    set span [npn_span $nx]
-    rect metal1 [expr {$x - $span - 0.05}] [expr {$y + [lindex $npn_base 0]}] \
-        [expr {$x + $span + 0.05}] [expr {$y + [lindex $npn_base 1]}]
-}
-
-proc collector_strip {x y nx} {
-    set span [npn_span $nx]
-    lassign [npn_collector $nx] c1 c2
-    rect metal1 [expr {$x - $span}] [expr {$y + $c1}] [expr {$x + $span}] [expr {$y + $c2}]
-}
-
-# metal2 over the whole emitter bar, for the same reason
+# metal2 over the whole emitter bar, which Magic leaves open under a partial overlap
 proc emitter_strip {x y nx {half 0}} {
     global npn_emitter
     set span [max [npn_span $nx] $half]
@@ -182,10 +161,20 @@ proc emitter_strip {x y nx {half 0}} {
         [expr {$x + $span}] [expr {$y + [lindex $npn_emitter 1]}]
 }
 
+# a drain strap of a row down a Metal3 trunk from foot, onto the npn line at y towards a device at
+# target
+proc npn_feed {row k x foot y target} {
+    set top [middle [strap_y $row $k]]
+    land $x $top
+    trunk $x $foot $top
+    tower $x $y 0.45 1 3
+    rect metal1 $x [expr {$y - 0.2}] [expr {$target - 0.6}] [expr {$y + 0.2}]
+}
+
 # base and collector of a one-emitter device joined down its left side
 proc diode_npn {x y} {
     global npn_base
-    base_strip $x $y 1
+    base_strip $x $y 1 0.05
     collector_strip $x $y 1
     lassign [npn_collector 1] c1 c2
     rect metal1 [expr {$x - 0.975}] [expr {$y + [lindex $npn_base 0]}] [expr {$x - 0.6}] [expr {$y + $c2}]
@@ -308,7 +297,7 @@ proc draw_mirror_bank {sizes} {
         }
         for {set k 0} {$k <= $nf} {incr k} {
             set strap [expr {$k % 2 ? $drain_strap : $source_strap}]
-            column_via [expr {$x + $k * $pitch}] [expr {[lindex $strap 0] + 0.05}] [expr {[lindex $strap 1] - 0.05}]
+            column_via via1 metal1 metal2 [expr {$x + $k * $pitch}] [expr {[lindex $strap 0] + 0.05}] [expr {[lindex $strap 1] - 0.05}]
         }
         dict set cascode $device [list $x $last]
         # ring to the lv row's ring on Metal1
@@ -410,7 +399,7 @@ proc draw_mirror_bank {sizes} {
 
     # diode connections, xqwb's base with xqwa on wa
     foreach x [list $wa_x $qr_x $qp_x] { diode_npn $x $npn_y }
-    base_strip $wb_centre $npn_y $xqwb
+    base_strip $wb_centre $npn_y $xqwb 0.05
     rect metal1 $wa_x [expr {$npn_y + [lindex $npn_base 0]}] $wb_centre [expr {$npn_y + [lindex $npn_base 1]}]
 
     # wc from xqwb's collector up to xqwc's emitter, lifted off xqwb's emitter Metal2
@@ -423,21 +412,12 @@ proc draw_mirror_bank {sizes} {
     emitter_strip $wb_centre $wc_y $xqwc
 
     # wa trunk from the turn-around down beside xqwa
-    set x 101.0
-    set y [middle [strap_y $turn 1]]
-    land $x $y
-    trunk $x $npn_y $y
-    tower $x $npn_y 0.45 1 3
-    rect metal1 $x [expr {$npn_y - 0.2}] [expr {$wa_x - 0.6}] [expr {$npn_y + 0.2}]
+    npn_feed $turn 1 101.0 $npn_y $npn_y $wa_x
 
     # vbn trunk from the turn-around to xqr, to xqwc's base and over Metal4 to xcr
     set vbn_x 127.3
-    set y [middle [strap_y $turn 3]]
-    land $vbn_x $y
-    trunk $vbn_x $bottom $y
-    tower $vbn_x $npn_y 0.45 1 3
-    rect metal1 $vbn_x [expr {$npn_y - 0.2}] [expr {$qr_x - 0.6}] [expr {$npn_y + 0.2}]
-    base_strip $wb_centre $wc_y 1
+    npn_feed $turn 3 $vbn_x $bottom $npn_y $qr_x
+    base_strip $wb_centre $wc_y 1 0.05
     set y [expr {$wc_y + [middle $npn_base]}]
     rect metal1 $wb_centre [expr {$wc_y + [lindex $npn_base 0]}] $vbn_x [expr {$wc_y + [lindex $npn_base 1]}]
     tower $vbn_x $y 0.45 1 3

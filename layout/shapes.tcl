@@ -108,6 +108,28 @@ proc npn_collector {nx} { expr {$nx > 1 ? {1.02 1.46} : {1.01 1.25}} }
 set npn_base {-1.26 -1.02}
 set npn_emitter {-0.785 0.77}
 
+# metal1 over a whole base or collector strip, which Magic leaves open under a partial overlap
+proc base_strip {x y nx {margin 0}} {
+    global npn_base
+    set span [expr {[npn_span $nx] + $margin}]
+    rect metal1 [expr {$x - $span}] [expr {$y + [lindex $npn_base 0]}] \
+        [expr {$x + $span}] [expr {$y + [lindex $npn_base 1]}]
+}
+
+proc collector_strip {x y nx {top ""}} {
+    set span [npn_span $nx]
+    lassign [npn_collector $nx] c1 c2
+    if {$top eq ""} { set top [expr {$y + $c2}] }
+    rect metal1 [expr {$x - $span}] [expr {$y + $c1}] [expr {$x + $span}] $top
+}
+
+# one sd column of a MOS onto the metal above it, as wide as the column
+proc column_via {cut lower upper x y1 y2} {
+    rect $lower [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+    rect $upper [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+    rect $cut [expr {$x - 0.1}] [expr {$y1 + 0.05}] [expr {$x + 0.1}] [expr {$y2 - 0.05}]
+}
+
 proc mos {inst type size x y {turn ""}} {
     set options {nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}
     place $inst sg13g2::$type G $x $y [list $turn [concat $size $options]]
