@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: sim test pytest signoff post trim model corners crossed levels clean second-draw
+.PHONY: sim test pytest signoff post trim model corners crossed levels clean second-draw drops wires
 
 $(VENV)/.installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -26,7 +26,7 @@ pytest: $(VENV)/.installed
 
 signoff: $(VENV)/.installed layout
 	@status=0; for config in $(CONFIGS); do \
-		signoff run $$config || status=1; \
+		/usr/bin/time -f "$$config: %e s wall, %U s user and %S s system CPU" signoff run $$config || status=1; \
 	done; \
 	logs=$$(ls build/signoff/aegsampler/spec/track/*/*.log build/signoff/aegsampler/spec/tia_loop/*/run.log 2>/dev/null); \
 	if [ -z "$$logs" ]; then echo "no track or tia_loop logs to read for transient operating points"; status=1; \
@@ -37,6 +37,21 @@ signoff: $(VENV)/.installed layout
 post: $(VENV)/.installed layout
 	signoff run $(CONFIG)
 	python3 -m aegsampler.results build/signoff/aegsampler/spec/values.csv --readme README.md
+	signoff run signoff/macro.toml
+	python3 -m aegsampler.results build/signoff/macro/spec/values.csv --readme README.md --macro
+
+# supply and ground drops of the drawn straps, from the block currents at the fast corner
+drops: $(VENV)/.installed layout
+	signoff sim $(CONFIG) supply --corner fast --out build/supply
+	python3 -m aegsampler.drops build/layout/aegsampler.straps build/supply/spec/supply/fast/run.log \
+		--markdown build/drops.md
+
+# wire capacitance of the drawn top against spice/wire_loads.sp, net by net
+wires: $(VENV)/.installed layout
+	@for block in tia follower_inverter cclk_bank clock_buffer driver mirror_bank sef; do \
+		signoff extract signoff/$$block.toml > /dev/null || exit 1; \
+	done
+	python3 -m aegsampler.wires build/extracted/aegsampler.spice --leaves build/extracted --markdown build/wires.md
 
 trim: $(VENV)/.installed layout
 	signoff sim $(CONFIG) trimmed --corner $(CORNER)
@@ -56,7 +71,7 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 MERGED := driver mirror_bank sef
-LAYOUT_BLOCKS := $(basename $(notdir $(filter-out layout/shapes.tcl,$(wildcard layout/*.tcl))))
+LAYOUT_BLOCKS := $(basename $(notdir $(filter-out layout/shapes.tcl layout/aegsampler.tcl,$(wildcard layout/*.tcl))))
 
 # one magic run a block; magic exits 0 after a Tcl error, so its log is read too
 # the blocks with many MOS fingers are simulated from their extraction with the fingers merged
@@ -76,6 +91,14 @@ layout:
 			else echo "$$block does not match its schematic, so build/layout/$$block.spice is not written"; fi;; \
 		esac; \
 	done
+	@rm -f build/layout/aegsampler.gds build/layout/aegsampler.lef build/layout/aegsampler.spice
+	PYTHON_EXE=$(PYTHON_EXE) magic -dnull -noconsole -rcfile $(MAGICRC) layout/aegsampler.tcl \
+		> build/layout/aegsampler.log 2>&1 || { tail -20 build/layout/aegsampler.log; echo "layout of aegsampler failed"; exit 1; }
+	@if grep -qi 'error' build/layout/aegsampler.log || [ ! -s build/layout/aegsampler.gds ] || [ ! -s build/layout/aegsampler.lef ]; then \
+		grep -i -m5 'error' build/layout/aegsampler.log; echo "layout of aegsampler failed"; exit 1; fi
+	@if signoff extract signoff/macro.toml -D merged="" > build/layout/aegsampler.extract.log 2>&1; then \
+		python3 -m aegsampler.fingers build/extracted/aegsampler.spice build/layout/aegsampler.spice || exit 1; \
+	else echo "aegsampler does not match its schematic, so build/layout/aegsampler.spice is not written"; fi
 
 CROSSED_BENCHES := aegsampler:tia_loop aegsampler:track aegsampler:stress aegsampler:sim \
 	follower_inverter:block_follower_inverter cclk_bank:block_cclk_bank
@@ -100,7 +123,7 @@ crossed: $(VENV)/.installed layout
 .PHONY: datasheet
 
 datasheet: $(VENV)/.installed
-	python3 -m aegsampler.datasheet build/signoff/aegsampler doc/datasheet.md
+	python3 -m aegsampler.datasheet build/signoff/aegsampler doc/datasheet.md --macro build/signoff/macro
 
 # five more mismatch samples at typical, of another seed, recorded for the datasheet's trim codes
 second-draw: $(VENV)/.installed layout

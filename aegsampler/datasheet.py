@@ -1,4 +1,4 @@
-"""Datasheet from the last signoff run: python3 -m aegsampler.datasheet RUN OUT.md."""
+"""Datasheet from the last signoff run: python3 -m aegsampler.datasheet RUN OUT.md [--macro MACRO_RUN]."""
 
 import csv
 import json
@@ -12,7 +12,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from . import plots
+from . import plots, results
 from .measure import CLOCK_PERIOD, INPUT_FREQUENCY, MeasurementError, power_spectrum
 from .model import SETTLE_PERIODS as MODEL_SETTLE
 from .results import (extracted_cells, limit_words, meets, read_values, rows_of, schematic_cells,
@@ -20,6 +20,8 @@ from .results import (extracted_cells, limit_words, meets, read_values, rows_of,
 from .trim import ROOT, code_name
 from .trim import SETTLE_PERIODS as TRIM_SETTLE
 
+MACRO_CONFIGS = ("signoff/macro.toml",)
+LEF = ROOT / "build" / "layout" / "aegsampler.lef"
 CONFIGS = tuple(ROOT / "signoff" / name
                 for name in ("aegsampler.limits.toml", "aegsampler.toml", "corners.toml"))
 README = ROOT / "README.md"
@@ -559,9 +561,87 @@ def spectrum_dbc(samples, cycles, source):
     return level, spur, float(-level[spur])
 
 
+# drawn macro
+
+LEF_SIZE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.M)
+LEF_PIN = re.compile(r"^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", re.M | re.S)
+LEF_LAYER = re.compile(r"LAYER\s+(\S+)\s*;")
+LEF_RECT = re.compile(r"RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;")
+
+
+def read_lef(path):
+    """The macro's size and, for each pin, its layers and the edges that its shapes reach."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    text = path.read_text()
+    size = LEF_SIZE.search(text)
+    if not size:
+        raise MeasurementError(f"{path}: no SIZE line")
+    width, height = as_number(size.group(1), path), as_number(size.group(2), path)
+    pins = {}
+    for name, body in LEF_PIN.findall(text):
+        layers = sorted(set(LEF_LAYER.findall(body)))
+        rects = [[as_number(value, path) for value in rect] for rect in LEF_RECT.findall(body)]
+        if not layers or not rects:
+            raise MeasurementError(f"{path}: pin {name} has no layer or no shape")
+        edges = set()
+        for x1, y1, x2, y2 in rects:
+            edges |= {edge for edge, reached in (("left", x1 <= 0), ("right", x2 >= width),
+                                                  ("bottom", y1 <= 0), ("top", y2 >= height)) if reached}
+        pins[name] = {"layers": layers, "edges": sorted(edges)}
+    if not pins:
+        raise MeasurementError(f"{path}: no pins")
+    return {"width": width, "height": height, "pins": pins}
+
+
+def macro_rows(run, configs=MACRO_CONFIGS):
+    """The drawn macro's rows, worst per corner, from its own signoff run."""
+    run = Path(run)
+    rows = results.rows_of(configs, ROOT)
+    values, views = results.read_values(run / "spec" / "values.csv")
+    results.macro_views(views)
+    verdict = read_report(run / "report.json")["verdict"]
+    table_rows = []
+    for row in rows:
+        cells = []
+        for corner in results.CORNERS:
+            found = [value for name, where, value in values if name == row["name"] and where.split()[0] == corner]
+            figure = results.worst_of_row(row, found)
+            cells.append(DASH if figure is None else fmt(figure))
+        figures = [value for name, _, value in values if name == row["name"]]
+        if not figures:
+            raise MeasurementError(f"{run}: row {row['name']} was not measured")
+        status = "met" if all(results.meets(row, value) for value in figures) else "unmet"
+        table_rows.append([row["name"], results.limit_words(row), *cells, row.get("unit", ""), status])
+    return {"verdict": verdict, "rows": table_rows}
+
+
+def macro_section(sheet):
+    macro, lef = sheet["macro"], sheet["lef"]
+    pins = [[name, ", ".join(pin["layers"]), ", ".join(pin["edges"]) or "inside"]
+            for name, pin in lef["pins"].items()]
+    return [
+        "## Drawn macro", "",
+        f"The macro is {fmt(lef['width'])} um by {fmt(lef['height'])} um. The signal runs left to right "
+        "with side p above, the mirror bank sits along the top edge and the clock buffer along the bottom "
+        "edge. vcc and gnd enter on TopMetal2 straps along both long edges. The pins of the LEF abstract "
+        "(`make layout`, build/layout/aegsampler.lef):", "",
+        *table(["pin", "layer", "edges reached"], pins),
+        "",
+        "The rows below come from one `signoff run` of `signoff/macro.toml`, which ended SIGNOFF "
+        f"{macro['verdict']}. They simulate the flat extraction of the whole drawn macro, every wire between "
+        "the blocks extracted (capacitance only) and none estimated (extracted macro). The rows whose "
+        "names end in _dropped run the slow corner once more with vcc lowered by the supply and ground "
+        "drops computed from the drawn straps.", "",
+        *table(["row", "limit", *results.CORNERS, "unit", "status"], macro["rows"]),
+        "",
+    ]
+
+
 # collection
 
-def collect(run, configs=CONFIGS, readme=README, second=SECOND_DRAW):
+def collect(run, configs=CONFIGS, readme=README, second=SECOND_DRAW, macro=None, lef=LEF):
     """Everything the datasheet shows; every problem found is reported at once."""
     run = Path(run)
     if not run.is_dir():
@@ -586,6 +666,9 @@ def collect(run, configs=CONFIGS, readme=README, second=SECOND_DRAW):
                                   for name in PLOT_CORNERS})
     section("model", lambda: read_model(run))
     section("second", lambda: second_draw(second))
+    if macro is not None:
+        section("macro", lambda: macro_rows(macro))
+        section("lef", lambda: read_lef(lef))
     sim = run / "spec" / "sim" / TYPICAL / "sim.dat"
     if not sim.is_file():
         problems.append(f"{sim}: no such file")
@@ -823,7 +906,8 @@ def plots_section(sheet, plot_link):
          f"Spectrum of {fit['sfdr_samples']} model samples with the largest spur marked (model fitted to "
          f"the {fitted_view(sheet)}, signoff run, model bench)."),
         ("layout.png", "Layout",
-         "The drawn blocks follower_inverter, sef and cclk_bank (layout, from the GDS of `make layout`)."),
+         "The drawn macro with its seven blocks, straps and pins (layout, from build/layout/aegsampler.gds "
+         "of `make layout`, drawn by `$PYTHON_EXE -m aegsampler.layout_plot`)."),
     ]
     lines = ["## Plots", ""]
     for name, alt, caption in captions:
@@ -836,8 +920,10 @@ def render(sheet, plot_link="plots"):
     lines = [
         "# aegsampler datasheet", "",
         "This file is generated by `make datasheet` from the last `signoff run` of "
-        "`signoff/aegsampler.toml` and its model bench, and must not be edited. It is rebuilt and "
-        "committed with its generator after each sign-off run.", "",
+        "`signoff/aegsampler.toml` and its model bench"
+        + (" and of `signoff/macro.toml`" if "macro" in sheet else "")
+        + ", and must not be edited. It is rebuilt and committed with its generator after each sign-off "
+        "run.", "",
         opening, "",
         "## Pins", "",
         *ports, "",
@@ -846,6 +932,7 @@ def render(sheet, plot_link="plots"):
         *gain_section(sheet),
         *code_section(sheet),
         *model_section(sheet),
+        *(macro_section(sheet) if "macro" in sheet else []),
         *plots_section(sheet, plot_link),
     ]
     return "\n".join(lines).rstrip("\n") + "\n"
@@ -865,10 +952,10 @@ def draw(sheet, folder):
                          titles["model_spectrum.png"])
 
 
-def build(run, output, configs=CONFIGS, readme=README, second=SECOND_DRAW):
+def build(run, output, configs=CONFIGS, readme=README, second=SECOND_DRAW, macro=None, lef=LEF):
     output = Path(output)
     folder = output.parent / "plots"
-    sheet = collect(run, configs, readme, second)
+    sheet = collect(run, configs, readme, second, macro, lef)
     layout = folder / "layout.png"
     if not layout.is_file() or not layout.read_bytes().startswith(b"\x89PNG"):
         raise MeasurementError(f"{layout}: no layout plot (python3 -m aegsampler.layout_plot makes it)")
@@ -888,12 +975,16 @@ def main(argv):
             print(f"error: {error}", file=sys.stderr)
             return 1
         return 0
+    macro = None
+    if len(argv) == 5 and argv[3] == "--macro":
+        macro = argv[4]
+        argv = argv[:3]
     if len(argv) != 3:
-        print("usage: python3 -m aegsampler.datasheet RUN OUT.md\n"
+        print("usage: python3 -m aegsampler.datasheet RUN OUT.md [--macro MACRO_RUN]\n"
               "       python3 -m aegsampler.datasheet --second-draw RUN OUT.csv", file=sys.stderr)
         return 2
     try:
-        build(argv[1], argv[2])
+        build(argv[1], argv[2], macro=macro)
     except (MeasurementError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

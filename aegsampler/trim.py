@@ -43,11 +43,29 @@ def stop_time(holds, settle=SETTLE_PERIODS):
     return (settle + holds + 1) * CLOCK_PERIOD
 
 
-def deck(header, netlist, runs, settle=SETTLE_PERIODS):
+def drawn_text(text):
+    """A bench body for the drawn macro's flat extraction: the top netlist and the estimated
+    wire loads are left out, and nodes inside the blocks take their flat names."""
+    kept = []
+    dropped = 0
+    for line in text.splitlines():
+        if re.match(r"^\.include\s+\S*spice/(aegsampler|wire_loads)\.sp\s*$", line):
+            dropped += 1
+            continue
+        kept.append(re.sub(r"\bxdut\.(x\w+)\.(\w+)", r"xdut.\1_\2", line))
+    return "\n".join(kept), dropped
+
+
+def deck(header, netlist, runs, settle=SETTLE_PERIODS, drawn=False):
     """runs: list of (code, holds, file name)."""
-    includes = [netlist, ROOT / "spice" / "aegsampler.sp", ROOT / "benches" / "stimulus.sp",
-                ROOT / "spice" / "wire_loads.sp"]
-    lines = ["aegsampler trim session", header.rstrip(), *(f".include {path}" for path in includes),
+    if drawn:
+        stimulus, _ = drawn_text((ROOT / "benches" / "stimulus.sp").read_text())
+        body = [f".include {netlist}", stimulus]
+    else:
+        includes = [netlist, ROOT / "spice" / "aegsampler.sp", ROOT / "benches" / "stimulus.sp",
+                    ROOT / "spice" / "wire_loads.sp"]
+        body = [f".include {path}" for path in includes]
+    lines = ["aegsampler trim session", header.rstrip(), *body,
              ".save v(clkp) v(clkn) v(outp) v(outn) v(inp) v(inn)",
              ".options method=trap reltol=1e-4", ".control", "set num_threads=1",
              "set wr_singlescale", "set wr_vecnames"]
@@ -87,13 +105,13 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def production_trim(env):
+def production_trim(env, drawn=False):
     """Run the 16 codes at the trim conditions and return the code with the least feedthrough."""
     folder = Path(env["SIGNOFF_DIR"])
     header = Path(env["SIGNOFF_HEADER"]).read_text()
     trim_header = header_at(header, env["SIGNOFF_TRIM_TEMP"], env["SIGNOFF_TRIM_VDD"])
     runs = [(code, TRIM_HOLDS, f"trim_{code_name(code)}.dat") for code in range(16)]
-    run_ngspice(folder, "trim.sp", deck(trim_header, env["SIGNOFF_NETLIST"], runs))
+    run_ngspice(folder, "trim.sp", deck(trim_header, env["SIGNOFF_NETLIST"], runs, drawn=drawn))
     figures = [measure_run(folder / name, TRIM_HOLDS)["feedthrough_db"] for _, _, name in runs]
     code = measure.least_feedthrough(list(range(16)), figures)
     for trial, figure in zip(range(16), figures):
@@ -101,15 +119,24 @@ def production_trim(env):
     return code
 
 
+def drawn_option(arguments):
+    """--drawn: the netlist is the drawn macro's flat extraction."""
+    unknown = [argument for argument in arguments if argument != "--drawn"]
+    if unknown:
+        raise MeasurementError(f"unknown arguments: {' '.join(unknown)}")
+    return "--drawn" in arguments
+
+
 def main():
+    drawn = drawn_option(sys.argv[1:])
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     header = Path(env["SIGNOFF_HEADER"]).read_text()
     netlist = env["SIGNOFF_NETLIST"]
-    code = production_trim(env)
+    code = production_trim(env, drawn)
 
     corner_runs = [(code, CORNER_HOLDS, "corner.dat"), (MID_SCALE, TRIM_HOLDS, "untrimmed.dat")]
-    run_ngspice(folder, "corner.sp", deck(header, netlist, corner_runs))
+    run_ngspice(folder, "corner.sp", deck(header, netlist, corner_runs, drawn=drawn))
     trimmed = measure_run(folder / "corner.dat", CORNER_HOLDS)
     untrimmed = measure_run(folder / "untrimmed.dat", TRIM_HOLDS)
 

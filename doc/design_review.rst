@@ -236,8 +236,9 @@ Found in simulation
        80 % of each window fall into the next acquisition, and the trim of that sample reads -15 to
        -22 dB at every code and takes 1111.
      - hides a sample's trim
-     - Open. The same sample reads -41.6 dB at its corner with that code; the delay taken from the
-       acquisition's own edge would change every figure and is left for the assembled macro.
+     - Open. The same sample reads -41.6 dB at its corner with that code, and -30.98 dB with the wire
+       loads of the drawn top (extracted blocks, signoff run), close to the -30 dB row. The delay taken
+       from the acquisition's own edge would change every figure and is not built yet.
      - row feedthrough_mismatch_slow; doc/failures.md
 
 Drawn core
@@ -280,17 +281,21 @@ draw). Rows 23 to 26 are its findings.
      - costs margin; threatens the assembly
      - Not recovered. Half of the driver's tail current now comes from the near-PTAT line, but with every
        block extracted the drains still fall to 0.10 V late in track and sit at 0.24 V in hold at that
-       corner, where every row is met. The slow rows at the supply lowered by the assembly's computed
-       drop belong to the macro's own configuration, which is not built yet.
-     - the levels table (driver emitters, least and mean, at slow, 2.25 V, -40 C)
+       corner, where every row is met. The drawn macro's slow rows run once more with vcc lowered by
+       both computed drops, at 2.241 V, and are met there: feedthrough -50.12 dB, THD -45.23 dBc,
+       sample error 0.182 LSB, bandwidth 26.38 GHz (extracted macro, signoff run of
+       ``signoff/macro.toml``).
+     - the levels table (driver emitters, least and mean, at slow, 2.25 V, -40 C); the rows ending in
+       _dropped of ``signoff/macro.toml``
    * - 26
      - Over ten mismatch samples of two draws the trimmed code runs from 9 to 15 against 9 without
        mismatch, so a die three sigma out cannot reach its null.
      - costs yield margin
      - The fixed part of the Cclk bank is larger (2.07 um against 1.68 um). With every block extracted the
-       nominal code is 0011 and ten samples of two draws trim to 0001 to 1010 (doc/failures.md). Mismatch
-       still moves the null up by as much as seven codes, so the range above the nominal code is kept
-       larger than the range below it.
+       nominal code is 0011 and ten samples of two draws trim to 0001 to 1010 (doc/failures.md). With the
+       wire loads of the drawn top the ten trim to 0010 to 1011 (signoff run and ``make second-draw``).
+       Mismatch still moves the null up by as much as eight codes, so the range above the nominal code is
+       kept larger than the range below it.
      - rows feedthrough_mismatch, feedthrough_mismatch_slow; the trim codes over ten samples in the
        datasheet
 
@@ -325,15 +330,19 @@ netlists, the model cards and Magic's extraction tables (rows 27 to 31).
      - blocks the macro's configuration
      - The estimates moved to ``spice/wire_loads.sp``, which only the benches of
        ``signoff/aegsampler.toml`` include; ``spice/aegsampler.sp`` holds instances only.
-     - LVS of the assembled macro (not built yet)
+     - LVS of ``signoff/macro.toml``, matched against ``spice/aegsampler.sp`` and the leaf netlists
+       (signoff run)
    * - 30
      - The sampler's and the driver's lv tails copied a gate voltage from diodes in the mirror bank, so a
        15 mV ground difference would move I_T1 by about 16 %.
      - costs feedthrough margin
      - The mirror bank sends currents from its p-type turn-arounds. The sampler's diode is one finger of
        the tails' own width on the axis between them, and the driver's diode sits at the centre of its
-       tails' interdigitated row. The computed drops belong to the assembled macro.
-     - rows feedthrough_grid and feedthrough_mismatch_slow; the macro's drops (not built yet)
+       tails' interdigitated row. The drawn straps give 4.41 mV on vcc and 4.29 mV on gnd from the
+       pins to any block at fast, 105 C, with the sheet resistance 30 % above Magic's table (``make
+       drops``).
+     - rows feedthrough_grid and feedthrough_mismatch_slow; the drops table of the README; the drawn
+       macro's feedthrough at slow, also at the lowered supply (signoff run of ``signoff/macro.toml``)
    * - 31
      - A skew sweep over 32 codes makes a pair_trimmed run 23 to 60 minutes.
      - costs CPU

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from synthetic import sampler  # noqa: E402
 
-from aegsampler.datasheet import build, collect, main, render  # noqa: E402
+from aegsampler.datasheet import build, collect, macro_rows, main, read_lef, render  # noqa: E402
 from aegsampler.measure import MeasurementError  # noqa: E402
 
 CASE = Path(__file__).resolve().parent / "cases" / "datasheet"
@@ -165,3 +165,46 @@ def test_second_draw_without_samples_or_record_fails(run, tmp_path):
     garbled.write_text(SECOND.read_text().replace("10001,", "ten,"))
     with pytest.raises(MeasurementError, match="not understood"):
         collect(run, CONFIGS, README, garbled)
+
+
+MACRO = Path(__file__).resolve().parent / "cases" / "macro"
+
+
+def test_lef_gives_the_size_and_each_pin_its_layers_and_edges():
+    lef = read_lef(MACRO / "aegsampler.lef")
+    assert (lef["width"], lef["height"]) == (342.0, 204.0)
+    assert lef["pins"]["inp"] == {"layers": ["Metal4"], "edges": ["left"]}
+    assert lef["pins"]["outp"] == {"layers": ["Metal2"], "edges": ["right"]}
+    assert lef["pins"]["vcc"]["edges"] == ["left", "right"]
+
+
+def test_macro_rows_take_the_worst_of_each_corner_and_fail_without_figures(tmp_path):
+    macro = macro_rows(MACRO / "run", (MACRO / "macro.toml",))
+    assert macro["verdict"] == "PASS"
+    assert macro["rows"][0] == ["thd", "at most -34", "-47.26", "-45.1", "-50.2", "dBc", "met"]
+    assert macro["rows"][1][2:5] == ["30.1", "25.4", "35.9"]
+    assert macro["rows"][2][2:5] == ["–", "-44.9", "–"]
+    folder = tmp_path / "run"
+    shutil.copytree(MACRO / "run", folder)
+    edit(folder / "spec" / "values.csv", "bandwidth,slow,25.4", "bandwidth,slow,19.5")
+    assert macro_rows(folder, (MACRO / "macro.toml",))["rows"][1][-1] == "unmet"
+    edit(folder / "spec" / "values.csv", "thd_dropped,slow vdd=2.241,-44.9,dBc,layout\n", "")
+    with pytest.raises(MeasurementError, match="thd_dropped was not measured"):
+        macro_rows(folder, (MACRO / "macro.toml",))
+    shutil.rmtree(folder)
+    shutil.copytree(MACRO / "run", folder)
+    (folder / "report.json").unlink()
+    with pytest.raises(MeasurementError, match="report.json"):
+        macro_rows(folder, (MACRO / "macro.toml",))
+    with pytest.raises(MeasurementError, match="values.csv"):
+        macro_rows(MACRO / "run" / "absent", (MACRO / "macro.toml",))
+
+
+def test_a_lef_without_size_or_pins_fails(tmp_path):
+    lef = tmp_path / "broken.lef"
+    lef.write_text((MACRO / "aegsampler.lef").read_text().replace("SIZE 342.000 BY 204.000 ;", ""))
+    with pytest.raises(MeasurementError, match="SIZE"):
+        read_lef(lef)
+    lef.write_text("VERSION 5.7 ;\nMACRO aegsampler\n  SIZE 10 BY 10 ;\nEND aegsampler\n")
+    with pytest.raises(MeasurementError, match="no pins"):
+        read_lef(lef)

@@ -1,7 +1,8 @@
 import pytest
 
 from aegsampler.measure import MeasurementError
-from aegsampler.results import (BEGIN, END, extracted_cells, limit_words, meets, read_values,
+from aegsampler.results import (BEGIN, END, MACRO_BEGIN, MACRO_END, extracted_cells, limit_words,
+                                macro_views, meets, read_values,
                                 replace_table, schematic_cells, table, view_words, worst,
                                 worst_of_row)
 
@@ -107,3 +108,23 @@ def test_model_figures_name_their_view():
         "model against the extracted core"
     assert view_words({"figure": "model.droop_mv_per_ns"}, labels, ["sef"]) == "extracted core"
     assert view_words({"figure": "trimmed.thd_dbc"}, labels, []) == "schematic"
+
+
+def test_macro_run_is_the_extracted_macro_and_keeps_its_own_markers(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "thd,typical,-47,dBc,layout\nthd,slow,-45,dBc,layout\n"
+                    "thd,slow vdd=2.241,-44,dBc,configured\n")
+    values, views = read_values(path)
+    lines = table(ROWS[:1], values, macro_views(views)).splitlines()
+    assert lines[2] == "| thd | at most -34 | dBc | -47 | -44 |  | extracted macro | met |"
+    text = f"{BEGIN}\nblocks\n{END}\n{MACRO_BEGIN}\nold\n{MACRO_END}\n"
+    replaced = replace_table(text, "new", MACRO_BEGIN, MACRO_END)
+    assert replaced == f"{BEGIN}\nblocks\n{END}\n{MACRO_BEGIN}\nnew\n{MACRO_END}\n"
+
+
+def test_a_schematic_figure_in_the_macro_run_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nthd,typical,-47,dBc,schematic\n")
+    with pytest.raises(MeasurementError, match="not from its extraction"):
+        macro_views(read_values(path)[1])

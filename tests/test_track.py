@@ -38,3 +38,14 @@ def test_figures_are_read_and_repeats_must_agree():
 def test_missing_repeated_garbled_or_transient_op_fails(log, message):
     with pytest.raises(MeasurementError, match=message):
         figures(log)
+
+
+def test_drawn_track_deck_needs_both_includes_to_leave_out():
+    template = ("track\n.include $ROOT/spice/aegsampler.sp\n.include $ROOT/spice/wire_loads.sp\n"
+                ".nodeset v(xdut.xbias.m0d)=0.42\nset trim_code = 8\n")
+    text = track_deck(template, ".temp 27\n.param vdd=2.5", "/x/macro.spice", 3, drawn=True)
+    assert "aegsampler.sp" not in text and "wire_loads" not in text
+    assert "v(xdut.xbias_m0d)=0.42" in text and "set trim_code = 3" in text
+    with pytest.raises(MeasurementError, match="not 2"):
+        track_deck(template.replace(".include $ROOT/spice/wire_loads.sp\n", ""), "", "/x/macro.spice", 3,
+                   drawn=True)

@@ -5,7 +5,7 @@ import subprocess
 import pytest
 
 from aegsampler.measure import MeasurementError
-from aegsampler.trim import bits, deck, header_at
+from aegsampler.trim import bits, deck, drawn_option, drawn_text, header_at
 
 HEADER = """* typical
 .lib /kit/cornerHBT.lib hbt_typ_mismatch
@@ -85,3 +85,19 @@ def test_one_seed_draws_the_same_devices_at_trim_and_corner_conditions(tmp_path)
     assert first == second
     assert first != other
     assert first[0].split()[-1] != first[1].split()[-1]
+
+
+def test_drawn_text_leaves_out_the_top_and_the_estimates_and_flattens_inner_nodes():
+    text = ("title\n.include $ROOT/spice/aegsampler.sp\n.include /x/spice/wire_loads.sp\n"
+            ".include $ROOT/benches/stimulus.sp\n.nodeset v(xdut.vbn)=1.35 v(xdut.xbias.m0d)=0.42\n")
+    body, dropped = drawn_text(text)
+    assert dropped == 2
+    assert "aegsampler.sp" not in body and "wire_loads" not in body
+    assert ".include $ROOT/benches/stimulus.sp" in body
+    assert "v(xdut.vbn)=1.35 v(xdut.xbias_m0d)=0.42" in body
+
+
+def test_drawn_option_takes_only_drawn():
+    assert drawn_option(["--drawn"]) and not drawn_option([])
+    with pytest.raises(MeasurementError, match="unknown"):
+        drawn_option(["--drwan"])

@@ -2,8 +2,53 @@
 
 Each entry is a failure met while building the macro, with its cause and the fix. Figures are schematic
 figures from the bench and corner named unless an entry says they come from the extracted layout. The
-entries of the bias repair and of the last four blocks drawn come first, then those of the hold-path
-repair, then the layout of the core, then those of the first transistor-level cut.
+entries of the assembled macro come first, then those of the bias repair and of the last four blocks
+drawn, then those of the hold-path repair, then the layout of the core, then those of the first
+transistor-level cut.
+
+## Top layout: risers on the wrong net
+
+The first LVS of the drawn top (`signoff run signoff/macro.toml --only drc,lvs`) found H on the switch
+pair's emitter node. The riser to H had been placed on the label's Metal2 shape at the sampler's axis
+height, where the kit cell's emitter Metal2 of the track switch lies; H's own strap runs 1.5 um higher
+on Metal2 and Metal3. The riser now starts on H's Metal3 strap. The same run found the Cclk bank's b
+plates open: the TopVia2 sat on the bbox of the plate's TopMetal1, which is a comb whose solid part is
+a 2 um bus along the lower edge, and it now lands on that bus. The clock buffer's vbn was open because
+its Metal3 line is 0.6 um wide at one side of its label's bbox. A gnd riser of the mirror bank, placed
+from the bbox of its gnd label's shapes, sat on another net 5 um inside the block, and LVS reported a
+device reaching gnd only through the substrate; the bank's gnd rail is the 2.7 um of Metal2 along its
+edge, where the risers now stand. Each riser is now placed from a query of the drawn shapes at that
+point, not from a label's bbox.
+
+## Top layout: DRC and Magic
+
+- The grounded TopMetal1 shields beside the clock pair sat 1.6 um from the clock lines and 0.9 um
+  from the sampler's vcc strap (TM1.b, 1.64 um). The shields are 1.64 um wide at 1.8 um from the
+  lines, and the vcc strap starts 1 um higher.
+- A 0.5 um jog from B's TopMetal2 line to its riser left a notch (TM2.a). The riser now stands on the
+  line.
+- A loop variable named out in the top script replaced the output folder of the shared drawing file,
+  and Magic wrote the GDS to a folder named outn. The loop variable is output.
+- A top cell saved as a .mag file by a trial run was loaded again by the next run from the working
+  folder, with its instances already placed. The script saves no .mag.
+- Labels placed as points gave LEF pins of the single tile under each label: vcc was a 2.6 um via pad
+  and half a strap. Every pin is now labelled over its whole rectangle.
+- `signoff extract` refuses a configuration whose `extracted` file does not yet exist, and the merged
+  file is written from that extraction. `make layout` extracts with `-D merged=""`, which takes the own
+  extraction away for that command.
+
+## Wire loads of the drawn top against the estimates
+
+The estimates held 5 fF on each H net, and the drawn top carries 23.8 and 23.9 fF (`make wires`),
+because H runs from the sampler both to the driver and back to the Cclk bank past the crossing. B
+carries twice its estimate and the clock lines two thirds of theirs. `spice/wire_loads.sp` now holds the
+drawn figures. The flat extraction of the whole macro meets every row at every corner
+(`signoff run signoff/macro.toml`, extracted macro): bandwidth 26.49 GHz at slow against 26.36 GHz with
+the old estimates and extracted blocks, THD -45.19 dBc, feedthrough -44.78 dB at fast. The blocks one by
+one with the drawn figures all to ground read less (`signoff run signoff/aegsampler.toml`, extracted
+blocks): bandwidth 24.15 GHz at slow, and the slow mismatch samples' feedthrough -30.98 dB at worst
+against -34.91 dB before, every row still met. Much of each figure is coupling to the other half and to
+other nets, which the file's capacitors to ground do not tell apart.
 
 ## Held gain over temperature and process
 
