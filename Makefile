@@ -24,9 +24,25 @@ test: pytest signoff
 pytest: $(VENV)/.installed
 	python3 -m pytest -q -rxX tests
 
+# the two long configurations share no files and run side by side, then the blocks' own ones;
+# each writes its log apart, printed when its group is done
+LONG_CONFIGS := signoff/aegsampler.toml signoff/macro.toml
+BLOCK_CONFIGS := $(filter-out $(LONG_CONFIGS),$(CONFIGS))
+
 signoff: $(VENV)/.installed layout
-	@status=0; for config in $(CONFIGS); do \
-		/usr/bin/time -f "$$config: %e s wall, %U s user and %S s system CPU" signoff run $$config || status=1; \
+	@mkdir -p build/logs; rm -f build/logs/*.log build/logs/*.rc; status=0; \
+	for group in "$(LONG_CONFIGS)" "$(BLOCK_CONFIGS)"; do \
+		for config in $$group; do \
+			name=$$(basename $$config .toml); \
+			( /usr/bin/time -f "$$config: %e s wall, %U s user and %S s system CPU" signoff run $$config \
+				> build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.rc ) & \
+		done; \
+		wait; \
+		for config in $$group; do \
+			name=$$(basename $$config .toml); \
+			cat build/logs/$$name.log; \
+			[ "$$(cat build/logs/$$name.rc 2>/dev/null)" = 0 ] || status=1; \
+		done; \
 	done; \
 	logs=$$(ls build/signoff/aegsampler/spec/track/*/*.log build/signoff/aegsampler/spec/tia_loop/*/run.log 2>/dev/null); \
 	if [ -z "$$logs" ]; then echo "no track or tia_loop logs to read for transient operating points"; status=1; \

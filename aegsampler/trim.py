@@ -5,6 +5,9 @@ sees the same mismatch draw. The corner's own supply and temperature need a
 second session with the same header and seed; tests/test_trim.py shows that
 such a session draws the same devices."""
 
+import fcntl
+import hashlib
+import json
 import os
 import re
 import subprocess
@@ -15,6 +18,7 @@ from . import measure
 from .measure import CLOCK_PERIOD, INPUT_FREQUENCY, MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
+SESSIONS = ROOT / "build" / "trim_sessions"
 SETTLE_PERIODS = 8
 TRIM_HOLDS = 16
 CORNER_HOLDS = 64
@@ -105,14 +109,57 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
+def significant(text):
+    return "\n".join(line for line in text.splitlines() if line.strip() and not line.startswith("*"))
+
+
+def session_key(text):
+    """The same key for two trim sessions that simulate the same thing: the deck and every file
+    that it includes, comments left out (a corner's own supply and temperature are already
+    replaced by the trim conditions)."""
+    digest = hashlib.sha256()
+    for line in significant(text).splitlines():
+        digest.update(line.encode() + b"\n")
+        included = re.match(r"^\.include\s+(\S+)", line)
+        if included:
+            digest.update(significant(Path(included.group(1)).read_text()).encode())
+    return digest.hexdigest()
+
+
+def trim_figures(folder, text, sessions=SESSIONS):
+    """The 16 codes' feedthrough at the trim conditions. The grid, track and model runs of one
+    process repeat the same session, so the first to run it records its figures and the others,
+    waiting for it, read them."""
+    runs = [(code, TRIM_HOLDS, f"trim_{code_name(code)}.dat") for code in range(16)]
+    key = session_key(text)
+    sessions.mkdir(parents=True, exist_ok=True)
+    record = sessions / f"{key}.json"
+    with open(sessions / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if record.is_file():
+            try:
+                figures = json.loads(record.read_text())["feedthrough_db"]
+            except (ValueError, KeyError, TypeError) as error:
+                raise MeasurementError(f"{record}: garbled ({error})")
+            if len(figures) != 16:
+                raise MeasurementError(f"{record} holds {len(figures)} codes, not 16")
+            print(f"trim session {key[:12]}: the figures of an identical session, from {record}")
+            return figures
+        run_ngspice(folder, "trim.sp", text)
+        figures = [measure_run(folder / name, TRIM_HOLDS)["feedthrough_db"] for _, _, name in runs]
+        partial = record.with_name(record.name + ".partial")
+        partial.write_text(json.dumps({"feedthrough_db": figures, "folder": str(folder)}))
+        os.replace(partial, record)
+        return figures
+
+
 def production_trim(env, drawn=False):
     """Run the 16 codes at the trim conditions and return the code with the least feedthrough."""
     folder = Path(env["SIGNOFF_DIR"])
     header = Path(env["SIGNOFF_HEADER"]).read_text()
     trim_header = header_at(header, env["SIGNOFF_TRIM_TEMP"], env["SIGNOFF_TRIM_VDD"])
     runs = [(code, TRIM_HOLDS, f"trim_{code_name(code)}.dat") for code in range(16)]
-    run_ngspice(folder, "trim.sp", deck(trim_header, env["SIGNOFF_NETLIST"], runs, drawn=drawn))
-    figures = [measure_run(folder / name, TRIM_HOLDS)["feedthrough_db"] for _, _, name in runs]
+    figures = trim_figures(folder, deck(trim_header, env["SIGNOFF_NETLIST"], runs, drawn=drawn))
     code = measure.least_feedthrough(list(range(16)), figures)
     for trial, figure in zip(range(16), figures):
         print(f"trim {code_name(trial)}: feedthrough {figure:.2f} dB at the trim conditions")

@@ -101,3 +101,30 @@ def test_drawn_option_takes_only_drawn():
     assert drawn_option(["--drawn"]) and not drawn_option([])
     with pytest.raises(MeasurementError, match="unknown"):
         drawn_option(["--drwan"])
+
+
+def test_identical_trim_sessions_run_once_and_a_changed_include_runs_again(tmp_path, monkeypatch):
+    import aegsampler.trim as trim
+    runs = []
+    monkeypatch.setattr(trim, "run_ngspice", lambda folder, name, text: runs.append(folder))
+    monkeypatch.setattr(trim, "measure_run", lambda path, holds: {"feedthrough_db": -40.0 - len(runs)})
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells of bench trimmed\n.subckt a x\nr1 x 0 1k\n.ends\n")
+    text = f"title\n* slow\n.temp 27\n.include {netlist}\n"
+    first = trim.trim_figures(tmp_path / "one", text, tmp_path / "sessions")
+    netlist.write_text("* cells of bench track\n.subckt a x\nr1 x 0 1k\n.ends\n")
+    second = trim.trim_figures(tmp_path / "two", text.replace("* slow", "* slow temp=105"), tmp_path / "sessions")
+    assert len(runs) == 1 and first == second == [-41.0] * 16
+    netlist.write_text("* cells of bench track\n.subckt a x\nr1 x 0 2k\n.ends\n")
+    third = trim.trim_figures(tmp_path / "three", text, tmp_path / "sessions")
+    assert len(runs) == 2 and third == [-42.0] * 16
+
+
+def test_a_garbled_trim_record_fails(tmp_path):
+    import aegsampler.trim as trim
+    text = "title\n.temp 27\n"
+    sessions = tmp_path / "sessions"
+    sessions.mkdir()
+    (sessions / f"{trim.session_key(text)}.json").write_text('{"feedthrough_db": [-40.0, -41.0]}')
+    with pytest.raises(MeasurementError, match="not 16"):
+        trim.trim_figures(tmp_path, text, sessions)
