@@ -119,10 +119,12 @@ def session_key(text):
     replaced by the trim conditions)."""
     digest = hashlib.sha256()
     for line in significant(text).splitlines():
-        digest.update(line.encode() + b"\n")
-        included = re.match(r"^\.include\s+(\S+)", line)
+        included = re.match(r"^\.include\s+(\S+)\s*$", line)
         if included:
-            digest.update(significant(Path(included.group(1)).read_text()).encode())
+            # each run includes its own copy of the cells, so the content counts and the path does not
+            digest.update(b".include\n" + significant(Path(included.group(1)).read_text()).encode() + b"\n")
+        else:
+            digest.update(line.encode() + b"\n")
     return digest.hexdigest()
 
 

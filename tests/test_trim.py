@@ -112,9 +112,12 @@ def test_identical_trim_sessions_run_once_and_a_changed_include_runs_again(tmp_p
     netlist.write_text("* cells of bench trimmed\n.subckt a x\nr1 x 0 1k\n.ends\n")
     text = f"title\n* slow\n.temp 27\n.include {netlist}\n"
     first = trim.trim_figures(tmp_path / "one", text, tmp_path / "sessions")
-    netlist.write_text("* cells of bench track\n.subckt a x\nr1 x 0 1k\n.ends\n")
-    second = trim.trim_figures(tmp_path / "two", text.replace("* slow", "* slow temp=105"), tmp_path / "sessions")
+    other = tmp_path / "other_cells.spice"
+    other.write_text("* cells of bench track\n.subckt a x\nr1 x 0 1k\n.ends\n")
+    second_text = text.replace("* slow", "* slow temp=105").replace(str(netlist), str(other))
+    second = trim.trim_figures(tmp_path / "two", second_text, tmp_path / "sessions")
     assert len(runs) == 1 and first == second == [-41.0] * 16
+    netlist.write_text("* cells of bench track\n.subckt a x\nr1 x 0 1k\n.ends\n")
     netlist.write_text("* cells of bench track\n.subckt a x\nr1 x 0 2k\n.ends\n")
     third = trim.trim_figures(tmp_path / "three", text, tmp_path / "sessions")
     assert len(runs) == 2 and third == [-42.0] * 16

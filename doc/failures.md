@@ -625,6 +625,18 @@ runs without an input, so the effect of the input peaks named above was not meas
 
 ## CPU time
 
+With the drawn macro's own configuration added, `.ci/run` on a clean clone with an empty HOME took 35 min
+36 s of wall time and 189 min 39 s of user CPU on 8 cores, from the shell's `time`, and ended with exit 0,
+every configuration at SIGNOFF PASS and the datasheet byte-identical. The Makefile's `/usr/bin/time` gave
+each configuration's share: `signoff/aegsampler.toml` 24 min 12 s of wall time and 149 min 9 s of CPU
+(8872 s user, 76 s system), `signoff/macro.toml` 5 min 36 s and 33 min 32 s (1994 s user, 18 s system),
+and the seven blocks' own 15 to 69 s each. That was over the 30-minute aim. Two changes followed. The
+trimmed, track and model benches of one process repeat the same 16-code trim session at 27 C and 2.5 V
+(the grid points, the three temperatures of the track bench, the slow runs at the lowered supply), so the
+first run of a session records its 16 figures under build/trim_sessions, keyed by the deck and every file
+that it includes, and the others wait for it and read them. The two long configurations run side by side,
+and then the blocks' seven.
+
 `.ci/run` on a clean clone with an empty HOME (the Python package install, 211 tests, the layout build,
 `signoff run` of the eight configurations and the datasheet check) took 26 min 21 s of wall time and
 147 min 52 s of CPU (146 min 21 s user, 1 min 31 s system) on 8 cores, from the shell's `time`. Every
