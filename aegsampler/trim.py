@@ -145,7 +145,7 @@ def trim_figures(folder, text, sessions=SESSIONS):
                 raise MeasurementError(f"{record}: garbled ({error})")
             if len(figures) != 16:
                 raise MeasurementError(f"{record} holds {len(figures)} codes, not 16")
-            print(f"trim session {key[:12]}: the figures of an identical session, from {record}")
+            print(f"note: trim session {key[:12]}: the figures of an identical session, from {record}")
             return figures
         run_ngspice(folder, "trim.sp", text)
         figures = [measure_run(folder / name, TRIM_HOLDS)["feedthrough_db"] for _, _, name in runs]
