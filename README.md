@@ -3,7 +3,9 @@
 aegsampler is a 20 GS/s differential track-and-hold hard macro on IHP SG13G2. It sits in front of the
 5-bit ADC of an optical-link receiver and works from one 2.25 to 2.75 V supply over -40 to 105 C. The
 signal path is a switched-emitter-follower track-and-hold built from npn13G2, rppd and cap_cmim, with
-hold-mode feedthrough cancelled by a cross-coupled capacitor bank (Cclk) that a 4-bit code trims.
+hold-mode feedthrough cancelled by a cross-coupled capacitor bank (Cclk) that a 4-bit code trims. It is
+delivered as one drawn hard macro of 342 um by 204 um with its GDS and LEF abstract, signed off on the
+flat extraction of the whole layout.
 
 ```
  inp/inn ─▶ tia ─▶ follower_inverter ──B──▶ sef (Q1, C_H) ──H──▶ driver ─▶ outp/outn
@@ -230,7 +232,11 @@ make sim
 make test
 ```
 
-Both create `build/venv` with the packages of `requirements.txt` on first use. Further targets:
+Both create `build/venv` with the packages of `requirements.txt` on first use. `make test` runs
+`signoff/aegsampler.toml` and `signoff/macro.toml` side by side and then the seven blocks' own
+configurations, and prints each configuration's wall and CPU time. Within one run, the trimmed, track and
+model benches that repeat the same 16-code trim session simulate it once (`build/trim_sessions`, keyed by
+the deck and the content of every file it includes). Further targets:
 
 | target | what it does |
 |---|---|

@@ -635,7 +635,14 @@ trimmed, track and model benches of one process repeat the same 16-code trim ses
 (the grid points, the three temperatures of the track bench, the slow runs at the lowered supply), so the
 first run of a session records its 16 figures under build/trim_sessions, keyed by the deck and every file
 that it includes, and the others wait for it and read them. The two long configurations run side by side,
-and then the blocks' seven.
+and then the blocks' seven. A first try keyed the session by the path of each run's own copy of the cells
+as well, so no session matched; a second printed the reuse as a plain line, which the datasheet's log
+reader refused, and it is now a note. With both changes `.ci/run` on a clean clone took 20 min 34 s of
+wall time and 103 min 42 s of user CPU (1 min 50 s system) on 8 cores and ended with exit 0, every
+configuration at SIGNOFF PASS, every planted fault caught and the datasheet byte-identical to the one made
+before the change. `signoff/aegsampler.toml` took 16 min 10 s and 75 min 56 s of CPU (4503 s user, 53 s
+system), and `signoff/macro.toml` 8 min 9 s beside it and 17 min 43 s of CPU (1049 s user, 14 s system),
+from the Makefile's `/usr/bin/time` in that run's log. Sixteen distinct trim sessions were simulated.
 
 `.ci/run` on a clean clone with an empty HOME (the Python package install, 211 tests, the layout build,
 `signoff run` of the eight configurations and the datasheet check) took 26 min 21 s of wall time and
