@@ -86,35 +86,31 @@ corners: $(VENV)/.installed layout
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-MERGED := driver mirror_bank sef
+MERGED := driver mirror_bank sef aegsampler
 LAYOUT_BLOCKS := $(basename $(notdir $(filter-out layout/shapes.tcl layout/aegsampler.tcl,$(wildcard layout/*.tcl))))
 
-# one magic run a block; magic exits 0 after a Tcl error, so its log is read too
-# the blocks with many MOS fingers are simulated from their extraction with the fingers merged
+# one magic run a block, then the top, which reads the blocks' GDS; magic exits 0 after a Tcl
+# error, so its log is read too. The cells with many MOS fingers are simulated from their
+# extraction with the fingers merged; the top's own configuration names that merged file, so it
+# is extracted with the name taken away.
 layout:
 	mkdir -p build/layout
-	@for block in $(LAYOUT_BLOCKS); do \
-		rm -f build/layout/$$block.gds; \
+	@for block in $(LAYOUT_BLOCKS) aegsampler; do \
+		case $$block in aegsampler) config=signoff/macro.toml; own='-D merged='; made="gds lef";; \
+			*) config=signoff/$$block.toml; own=; made=gds;; esac; \
+		for kind in gds lef spice; do rm -f build/layout/$$block.$$kind; done; \
 		PYTHON_EXE=$(PYTHON_EXE) magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$block.tcl \
 			> build/layout/$$block.log 2>&1 || { tail -20 build/layout/$$block.log; echo "layout of $$block failed"; exit 1; }; \
-		if grep -qi 'error' build/layout/$$block.log || [ ! -s build/layout/$$block.gds ]; then \
+		for kind in $$made; do [ -s build/layout/$$block.$$kind ] || { echo "layout of $$block wrote no $$kind"; exit 1; }; done; \
+		if grep -qi 'error' build/layout/$$block.log; then \
 			grep -i -m5 'error' build/layout/$$block.log; echo "layout of $$block failed"; exit 1; fi; \
 		grep -h 'EXTBlock' build/layout/$$block.log; \
 		case " $(MERGED) " in *" $$block "*) \
-			rm -f build/layout/$$block.spice; \
-			if signoff extract signoff/$$block.toml > build/layout/$$block.extract.log 2>&1; then \
+			if signoff extract $$config $$own > build/layout/$$block.extract.log 2>&1; then \
 				python3 -m aegsampler.fingers build/extracted/$$block.spice build/layout/$$block.spice || exit 1; \
 			else echo "$$block does not match its schematic, so build/layout/$$block.spice is not written"; fi;; \
 		esac; \
 	done
-	@rm -f build/layout/aegsampler.gds build/layout/aegsampler.lef build/layout/aegsampler.spice
-	PYTHON_EXE=$(PYTHON_EXE) magic -dnull -noconsole -rcfile $(MAGICRC) layout/aegsampler.tcl \
-		> build/layout/aegsampler.log 2>&1 || { tail -20 build/layout/aegsampler.log; echo "layout of aegsampler failed"; exit 1; }
-	@if grep -qi 'error' build/layout/aegsampler.log || [ ! -s build/layout/aegsampler.gds ] || [ ! -s build/layout/aegsampler.lef ]; then \
-		grep -i -m5 'error' build/layout/aegsampler.log; echo "layout of aegsampler failed"; exit 1; fi
-	@if signoff extract signoff/macro.toml -D merged="" > build/layout/aegsampler.extract.log 2>&1; then \
-		python3 -m aegsampler.fingers build/extracted/aegsampler.spice build/layout/aegsampler.spice || exit 1; \
-	else echo "aegsampler does not match its schematic, so build/layout/aegsampler.spice is not written"; fi
 
 CROSSED_BENCHES := aegsampler:tia_loop aegsampler:track aegsampler:stress aegsampler:sim \
 	follower_inverter:block_follower_inverter cclk_bank:block_cclk_bank

@@ -604,11 +604,7 @@ def macro_rows(run, configs=MACRO_CONFIGS):
     verdict = read_report(run / "report.json")["verdict"]
     table_rows = []
     for row in rows:
-        cells = []
-        for corner in results.CORNERS:
-            found = [value for name, where, value in values if name == row["name"] and where.split()[0] == corner]
-            figure = results.worst_of_row(row, found)
-            cells.append(DASH if figure is None else fmt(figure))
+        cells = [DASH if figure is None else fmt(figure) for figure in results.corner_worsts(row, values)]
         figures = [value for name, _, value in values if name == row["name"]]
         if not figures:
             raise MeasurementError(f"{run}: row {row['name']} was not measured")

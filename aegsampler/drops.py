@@ -115,11 +115,15 @@ def parse_straps(text, name="straps"):
     return records
 
 
-def read_straps(path):
+def read_text(path):
     path = Path(path)
     if not path.is_file():
         raise DropsError(f"{path}: no such file")
-    return parse_straps(path.read_text(), str(path))
+    return path.read_text()
+
+
+def read_straps(path):
+    return parse_straps(read_text(path), str(path))
 
 
 def parse_currents(text, name="currents"):
@@ -144,10 +148,7 @@ def parse_currents(text, name="currents"):
 
 
 def read_currents(path):
-    path = Path(path)
-    if not path.is_file():
-        raise DropsError(f"{path}: no such file")
-    return parse_currents(path.read_text(), str(path))
+    return parse_currents(read_text(path), str(path))
 
 
 def cell_span(low, high, origin, pitch):

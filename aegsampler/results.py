@@ -127,6 +127,13 @@ def view_words(row, labels, extracted):
     return core
 
 
+def corner_worsts(row, values):
+    """The judged figure of a row at each corner, None where it did not run."""
+    return [worst_of_row(row, [value for name, where, value in values
+                               if name == row["name"] and where.split()[0] == corner])
+            for corner in CORNERS]
+
+
 def table(rows, values, views=None, extracted=()):
     """Markdown table of every row; a figure labelled schematic counts as the extracted core
     when the run simulated the cells in extracted as Magic extractions."""
@@ -134,14 +141,9 @@ def table(rows, values, views=None, extracted=()):
     lines = ["| row | limit | unit | typical | slow | fast | view | status |",
              "|---|---|---|---|---|---|---|---|"]
     for row in rows:
-        cells, figures = [], []
-        for corner in CORNERS:
-            found = [value for name, where, value in values
-                     if name == row["name"] and where.split()[0] == corner]
-            figure = worst_of_row(row, found)
-            cells.append("" if figure is None else f"{figure:.4g}")
-            if figure is not None:
-                figures.append(figure)
+        worsts = corner_worsts(row, values)
+        cells = ["" if figure is None else f"{figure:.4g}" for figure in worsts]
+        figures = [figure for figure in worsts if figure is not None]
         if not figures:
             status = "not measured"
         elif row.get("stretch"):

@@ -128,11 +128,10 @@ def session_key(text):
     return digest.hexdigest()
 
 
-def trim_figures(folder, text, sessions=SESSIONS):
+def trim_figures(folder, text, runs, sessions=SESSIONS):
     """The 16 codes' feedthrough at the trim conditions. The grid, track and model runs of one
     process repeat the same session, so the first to run it records its figures and the others,
     waiting for it, read them."""
-    runs = [(code, TRIM_HOLDS, f"trim_{code_name(code)}.dat") for code in range(16)]
     key = session_key(text)
     sessions.mkdir(parents=True, exist_ok=True)
     record = sessions / f"{key}.json"
@@ -143,8 +142,8 @@ def trim_figures(folder, text, sessions=SESSIONS):
                 figures = json.loads(record.read_text())["feedthrough_db"]
             except (ValueError, KeyError, TypeError) as error:
                 raise MeasurementError(f"{record}: garbled ({error})")
-            if len(figures) != 16:
-                raise MeasurementError(f"{record} holds {len(figures)} codes, not 16")
+            if len(figures) != len(runs):
+                raise MeasurementError(f"{record} holds {len(figures)} codes, not {len(runs)}")
             print(f"note: trim session {key[:12]}: the figures of an identical session, from {record}")
             return figures
         run_ngspice(folder, "trim.sp", text)
@@ -161,7 +160,7 @@ def production_trim(env, drawn=False):
     header = Path(env["SIGNOFF_HEADER"]).read_text()
     trim_header = header_at(header, env["SIGNOFF_TRIM_TEMP"], env["SIGNOFF_TRIM_VDD"])
     runs = [(code, TRIM_HOLDS, f"trim_{code_name(code)}.dat") for code in range(16)]
-    figures = trim_figures(folder, deck(trim_header, env["SIGNOFF_NETLIST"], runs, drawn=drawn))
+    figures = trim_figures(folder, deck(trim_header, env["SIGNOFF_NETLIST"], runs, drawn=drawn), runs)
     code = measure.least_feedthrough(list(range(16)), figures)
     for trial, figure in zip(range(16), figures):
         print(f"trim {code_name(trial)}: feedthrough {figure:.2f} dB at the trim conditions")

@@ -103,6 +103,9 @@ def test_drawn_option_takes_only_drawn():
         drawn_option(["--drwan"])
 
 
+RUNS = [(code, 16, f"trim_{code:04b}.dat") for code in range(16)]
+
+
 def test_identical_trim_sessions_run_once_and_a_changed_include_runs_again(tmp_path, monkeypatch):
     import aegsampler.trim as trim
     runs = []
@@ -111,15 +114,15 @@ def test_identical_trim_sessions_run_once_and_a_changed_include_runs_again(tmp_p
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* cells of bench trimmed\n.subckt a x\nr1 x 0 1k\n.ends\n")
     text = f"title\n* slow\n.temp 27\n.include {netlist}\n"
-    first = trim.trim_figures(tmp_path / "one", text, tmp_path / "sessions")
+    first = trim.trim_figures(tmp_path / "one", text, RUNS, tmp_path / "sessions")
     other = tmp_path / "other_cells.spice"
     other.write_text("* cells of bench track\n.subckt a x\nr1 x 0 1k\n.ends\n")
     second_text = text.replace("* slow", "* slow temp=105").replace(str(netlist), str(other))
-    second = trim.trim_figures(tmp_path / "two", second_text, tmp_path / "sessions")
+    second = trim.trim_figures(tmp_path / "two", second_text, RUNS, tmp_path / "sessions")
     assert len(runs) == 1 and first == second == [-41.0] * 16
     netlist.write_text("* cells of bench track\n.subckt a x\nr1 x 0 1k\n.ends\n")
     netlist.write_text("* cells of bench track\n.subckt a x\nr1 x 0 2k\n.ends\n")
-    third = trim.trim_figures(tmp_path / "three", text, tmp_path / "sessions")
+    third = trim.trim_figures(tmp_path / "three", text, RUNS, tmp_path / "sessions")
     assert len(runs) == 2 and third == [-42.0] * 16
 
 
@@ -130,4 +133,4 @@ def test_a_garbled_trim_record_fails(tmp_path):
     sessions.mkdir()
     (sessions / f"{trim.session_key(text)}.json").write_text('{"feedthrough_db": [-40.0, -41.0]}')
     with pytest.raises(MeasurementError, match="not 16"):
-        trim.trim_figures(tmp_path, text, sessions)
+        trim.trim_figures(tmp_path, text, RUNS, sessions)
