@@ -1,8 +1,9 @@
 aegsampler supply current of every block on vcc and gnd, clock and input running
 
 * the top netlist with a 0 V source in every port of every block
-* it keeps the top's name, ports, nets and instance names, so that the stimulus, the wire
-* loads and the nodesets reach it as they reach spice/aegsampler.sp
+* it keeps the top's name, ports, nets and instance names, so that the stimulus and the
+* nodesets reach it as they reach spice/aegsampler.sp; the wire loads are left out, since the
+* currents are averages
 * ngspice joins every node named gnd to ground, inside subcircuits too, so a source in a
 * block's gnd port would carry nothing; each block's gnd current is the sum of the currents
 * into its other ports instead
