@@ -113,8 +113,8 @@ the GDS by `$PYTHON_EXE -m aegsampler.layout_plot`.
 | outp, outn | Metal2 | right |
 | clkp, clkn | Metal4 | bottom |
 | iref, trim3 to trim0 | Metal3 | top |
-| vcc | TopMetal2, two straps of 10 and 12 um along the whole length | top and bottom |
-| gnd | TopMetal2, two straps of 18 and 14 um along the whole length | top and bottom |
+| vcc | TopMetal2, two straps of 10 and 12 um from the left edge to the right | along the top and the bottom |
+| gnd | TopMetal2, two straps of 18 and 14 um from the left edge to the right | along the top and the bottom |
 
 Each differential pair of wires has one length. B runs on TopMetal2 from the inverter over the Cclk
 bank's b plates into the sampler. H runs on TopMetal2 from the sampler up to the driver and back to the
@@ -128,8 +128,9 @@ it picks up from them is common mode. Substrate ties ring the signal path and th
 ### Supply and ground
 
 vcc and gnd enter on the TopMetal2 straps along both long edges and reach each block's rails through
-via stacks at the rails' ends, on TopMetal2 or TopMetal1 stubs. The sampler's vcc rail is fed from a
-TopMetal1 strap laid over its whole length. The drops below are solved on the drawn straps
+via stacks at the rails' ends, on TopMetal2 or TopMetal1 stubs. The mirror bank and the clock buffer lie
+under the straps and take them through via stacks along their rails. The sampler's vcc rail is fed from
+its side nearer the clock buffer only, through a TopMetal1 strap laid over 61 um of its 72 um. The drops below are solved on the drawn straps
 (`build/layout/aegsampler.straps`, written by the layout script) with each block's current at the fast
 corner, 2.75 V and 105 C, from the supply bench on the extracted blocks (`make drops`, which runs
 `signoff sim signoff/aegsampler.toml supply --corner fast` and `python3 -m aegsampler.drops`). The supply
