@@ -2,12 +2,14 @@ CORNER ?= typical
 CONFIG := signoff/aegsampler.toml
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/aegsampler.sim.sim/spec/sim/typical
+PAIR := signoff/aegsampler_pair.toml
+PAIR_SIM := build/signoff/aegsampler_pair.sim.pair_sim/spec/pair_sim/typical
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: sim test pytest signoff post trim model corners crossed levels clean second-draw drops wires
+.PHONY: sim pair pair-grid test pytest signoff post trim model corners crossed levels clean second-draw drops wires
 
 $(VENV)/.installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -19,14 +21,27 @@ sim: $(VENV)/.installed layout
 	mkdir -p build/plots
 	python3 -m aegsampler.plots held $(SIM)/sim.dat build/plots/held_samples.png
 
+# the interleaved pair's whole circuit at typical, its 128 interleaved samples and their spectrum
+pair: $(VENV)/.installed layout
+	signoff sim $(PAIR) pair_sim --corner typical
+	mkdir -p build/plots
+	python3 -m aegsampler.plots pair $(PAIR_SIM)/pair_sim.dat build/plots/pair_samples.png
+
+# the pair's trimmed bench at both supply ends and both temperature ends of the slow and fast
+# processes, the codes found at 27 C and 2.5 V held; recorded in doc/pair_grid.md, misses too
+pair-grid: $(VENV)/.installed layout
+	signoff sim $(PAIR) pair_trimmed --corner slow,fast --at vdd=2.25,2.75 --at temp=-40,105 \
+		--samples 0 --out build/pair_grid > build/pair_grid.log 2>&1 || { tail -20 build/pair_grid.log; exit 1; }
+	python3 -m aegsampler.results --grid build/pair_grid > doc/pair_grid.md
+
 test: pytest signoff
 
 pytest: $(VENV)/.installed
 	python3 -m pytest -q -rxX tests
 
-# the two long configurations share no files and run side by side, then the blocks' own ones;
+# the three long configurations run side by side, then the blocks' own ones;
 # each writes its log apart, printed when its group is done
-LONG_CONFIGS := signoff/aegsampler.toml signoff/macro.toml
+LONG_CONFIGS := signoff/aegsampler.toml signoff/macro.toml signoff/aegsampler_pair.toml
 BLOCK_CONFIGS := $(filter-out $(LONG_CONFIGS),$(CONFIGS))
 
 signoff: $(VENV)/.installed layout
@@ -55,6 +70,8 @@ post: $(VENV)/.installed layout
 	python3 -m aegsampler.results build/signoff/aegsampler/spec/values.csv --readme README.md
 	signoff run signoff/macro.toml
 	python3 -m aegsampler.results build/signoff/macro/spec/values.csv --readme README.md --macro
+	signoff run $(PAIR)
+	python3 -m aegsampler.results build/signoff/aegsampler_pair/spec/values.csv --readme README.md --pair
 
 # supply and ground drops of the drawn straps, from the block currents at the fast corner
 drops: $(VENV)/.installed layout
@@ -135,7 +152,8 @@ crossed: $(VENV)/.installed layout
 .PHONY: datasheet
 
 datasheet: $(VENV)/.installed
-	python3 -m aegsampler.datasheet build/signoff/aegsampler doc/datasheet.md --macro build/signoff/macro
+	python3 -m aegsampler.datasheet build/signoff/aegsampler doc/datasheet.md --macro build/signoff/macro \
+		--pair build/signoff/aegsampler_pair
 
 # five more mismatch samples at typical, of another seed, recorded for the datasheet's trim codes
 second-draw: $(VENV)/.installed layout

@@ -1,4 +1,5 @@
-"""Datasheet from the last signoff run: python3 -m aegsampler.datasheet RUN OUT.md [--macro MACRO_RUN]."""
+"""Datasheet from the last signoff run: python3 -m aegsampler.datasheet RUN OUT.md [--macro MACRO_RUN]
+[--pair PAIR_RUN]."""
 
 import csv
 import json
@@ -595,12 +596,12 @@ def read_lef(path):
     return {"width": width, "height": height, "pins": pins}
 
 
-def macro_rows(run, configs=MACRO_CONFIGS):
-    """The drawn macro's rows, worst per corner, from its own signoff run."""
+def config_rows(run, configs, check_views):
+    """A configuration's rows, worst per corner, and its verdict, from its own signoff run."""
     run = Path(run)
     rows = results.rows_of(configs, ROOT)
     values, views = results.read_values(run / "spec" / "values.csv")
-    results.macro_views(views)
+    check_views(views)
     verdict = read_report(run / "report.json")["verdict"]
     table_rows = []
     for row in rows:
@@ -608,9 +609,17 @@ def macro_rows(run, configs=MACRO_CONFIGS):
         figures = [value for name, _, value in values if name == row["name"]]
         if not figures:
             raise MeasurementError(f"{run}: row {row['name']} was not measured")
-        status = "met" if all(results.meets(row, value) for value in figures) else "unmet"
+        if row.get("stretch"):
+            status = "printed"
+        else:
+            status = "met" if all(results.meets(row, value) for value in figures) else "unmet"
         table_rows.append([row["name"], results.limit_words(row), *cells, row.get("unit", ""), status])
     return {"verdict": verdict, "rows": table_rows}
+
+
+def macro_rows(run, configs=MACRO_CONFIGS):
+    """The drawn macro's rows from its own signoff run."""
+    return config_rows(run, configs, results.macro_views)
 
 
 def macro_section(sheet):
@@ -635,9 +644,88 @@ def macro_section(sheet):
     ]
 
 
+PAIR_CONFIGS = ("signoff/aegsampler_pair.toml",)
+PAIR_FIGURES = ("trim_a_code", "trim_b_code", "skew_code", "gain_a_code", "gain_b_code", "search_records",
+                "image_dbc", "image_untrimmed_dbc", "skew_ps", "gain_ratio_db")
+PAIR_SKIPPED = ("cclk trim channel ", "search record ", "codes: ", "note:")
+
+
+def read_pair_log(path):
+    """The figures of one pair_trimmed run's log; its trim and search lines are read past."""
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    figures = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        line = line.strip()
+        if not line or line.startswith(PAIR_SKIPPED):
+            continue
+        figure = FIGURE_LINE.match(line)
+        if not figure:
+            raise MeasurementError(f"{path}, line {number}: {line!r} is not understood")
+        if figure[1] in figures:
+            raise MeasurementError(f"{path}, line {number}: {figure[1]} is printed twice")
+        figures[figure[1]] = as_number(figure[2], f"{path}, line {number}")
+    missing = [name for name in PAIR_FIGURES if name not in figures]
+    if missing:
+        raise MeasurementError(f"{path}: no {', '.join(missing)} line")
+    return figures
+
+
+def pair_rows(run, configs=PAIR_CONFIGS):
+    """The pair's rows, worst per corner, and each trimmed run's codes, from its own signoff run."""
+    run = Path(run)
+    found = config_rows(run, configs, lambda views: results.pair_views(views, run / "netlists"))
+    folder = run / "spec" / "pair_trimmed"
+    if not folder.is_dir():
+        raise MeasurementError(f"{folder}: no pair_trimmed bench folder")
+    runs = [(path.name, read_pair_log(path / "command.log"))
+            for path in sorted(folder.iterdir()) if path.is_dir()]
+    if not runs:
+        raise MeasurementError(f"{folder}: no runs")
+    sim = run / "spec" / "pair_sim" / TYPICAL / "pair_sim.dat"
+    if not sim.is_file():
+        raise MeasurementError(f"{sim}: no such file")
+    return {**found, "runs": runs, "sim": sim}
+
+
+def pair_section(sheet, plot_link="plots"):
+    pair = sheet["pair"]
+    codes = []
+    for name, figures in pair["runs"]:
+        codes.append([name.replace("_", " "),
+                      code_name(int(figures["trim_a_code"])), code_name(int(figures["trim_b_code"])),
+                      format(int(figures["skew_code"]), "05b"), code_name(int(figures["gain_a_code"])),
+                      code_name(int(figures["gain_b_code"])), fmt(figures["image_untrimmed_dbc"]),
+                      fmt(figures["image_dbc"]), fmt(figures["skew_ps"]), fmt(figures["gain_ratio_db"]),
+                      str(int(figures["search_records"]))])
+    return [
+        "## Interleaved pair", "",
+        "aegsampler_pair samples one input with two channels of the macro's cells on the two edges of the "
+        "clock, 40 GS/s in all; channel a holds while clkp < clkn and channel b while clkp > clkn. Its "
+        "codes are each channel's Cclk code (trim_a, trim_b), the skew (skew[4:0], offset binary, 10000 is "
+        "zero) and each channel's gain (gain_a, gain_b, offset binary, 1000 is zero).", "",
+        "The rows below come from one `signoff run` of `signoff/aegsampler_pair.toml`, which ended SIGNOFF "
+        f"{pair['verdict']}. The reused cells are simulated from their extraction and the pair's four new "
+        "cells as schematics, with the wires between the blocks estimated (extracted reused cells, "
+        "schematic new cells). The image is read at fs/2 - fin from 128 interleaved mid-hold samples of a "
+        "19.0625 GHz input; sfdr comes from the model.", "",
+        *table(["row", "limit", *results.CORNERS, "unit", "status"], pair["rows"]),
+        "",
+        "The codes that the pair's trim found in each run, at 27 C and 2.5 V, with the image before the "
+        "skew and gain trims (skew 10000, gains 1000) and after, at the run's own supply and temperature, "
+        "the skew and gain ratio left after trim, and the number of records that the search read:", "",
+        *table(["run", "trim_a", "trim_b", "skew", "gain_a", "gain_b", "untrimmed (dBc)", "image (dBc)",
+                "skew (ps)", "gain ratio (dB)", "records"], codes),
+        "",
+        f"![pair samples]({plot_link}/pair_samples.png)", "",
+        "The pair at typical with every code at mid-scale: 64 holds of each channel at 4.0625 GHz, "
+        "interleaved, and the spectrum of the 128 samples (pair_sim bench of the same run).", "",
+    ]
+
+
 # collection
 
-def collect(run, configs=CONFIGS, readme=README, second=SECOND_DRAW, macro=None, lef=LEF):
+def collect(run, configs=CONFIGS, readme=README, second=SECOND_DRAW, macro=None, lef=LEF, pair=None):
     """Everything the datasheet shows; every problem found is reported at once."""
     run = Path(run)
     if not run.is_dir():
@@ -665,6 +753,8 @@ def collect(run, configs=CONFIGS, readme=README, second=SECOND_DRAW, macro=None,
     if macro is not None:
         section("macro", lambda: macro_rows(macro))
         section("lef", lambda: read_lef(lef))
+    if pair is not None:
+        section("pair", lambda: pair_rows(pair))
     sim = run / "spec" / "sim" / TYPICAL / "sim.dat"
     if not sim.is_file():
         problems.append(f"{sim}: no such file")
@@ -918,6 +1008,7 @@ def render(sheet, plot_link="plots"):
         "This file is generated by `make datasheet` from the last `signoff run` of "
         "`signoff/aegsampler.toml` and its model bench"
         + (" and of `signoff/macro.toml`" if "macro" in sheet else "")
+        + (" and of `signoff/aegsampler_pair.toml`" if "pair" in sheet else "")
         + ", and must not be edited. It is rebuilt and committed with its generator after each sign-off "
         "run.", "",
         opening, "",
@@ -929,6 +1020,7 @@ def render(sheet, plot_link="plots"):
         *code_section(sheet),
         *model_section(sheet),
         *(macro_section(sheet) if "macro" in sheet else []),
+        *(pair_section(sheet, plot_link) if "pair" in sheet else []),
         *plots_section(sheet, plot_link),
     ]
     return "\n".join(lines).rstrip("\n") + "\n"
@@ -946,12 +1038,14 @@ def draw(sheet, folder):
     model = sheet["model"]
     plots.model_spectrum(model["frequency"], model["level"], model["spur"], folder / "model_spectrum.png",
                          titles["model_spectrum.png"])
+    if "pair" in sheet:
+        plots.pair_samples(sheet["pair"]["sim"], folder / "pair_samples.png")
 
 
-def build(run, output, configs=CONFIGS, readme=README, second=SECOND_DRAW, macro=None, lef=LEF):
+def build(run, output, configs=CONFIGS, readme=README, second=SECOND_DRAW, macro=None, lef=LEF, pair=None):
     output = Path(output)
     folder = output.parent / "plots"
-    sheet = collect(run, configs, readme, second, macro, lef)
+    sheet = collect(run, configs, readme, second, macro, lef, pair)
     layout = folder / "layout.png"
     if not layout.is_file() or not layout.read_bytes().startswith(b"\x89PNG"):
         raise MeasurementError(f"{layout}: no layout plot (python3 -m aegsampler.layout_plot makes it)")
@@ -971,16 +1065,16 @@ def main(argv):
             print(f"error: {error}", file=sys.stderr)
             return 1
         return 0
-    macro = None
-    if len(argv) == 5 and argv[3] == "--macro":
-        macro = argv[4]
-        argv = argv[:3]
+    options = {}
+    while len(argv) >= 5 and argv[-2] in ("--macro", "--pair") and argv[-2][2:] not in options:
+        options[argv[-2][2:]] = argv[-1]
+        argv = argv[:-2]
     if len(argv) != 3:
-        print("usage: python3 -m aegsampler.datasheet RUN OUT.md [--macro MACRO_RUN]\n"
+        print("usage: python3 -m aegsampler.datasheet RUN OUT.md [--macro MACRO_RUN] [--pair PAIR_RUN]\n"
               "       python3 -m aegsampler.datasheet --second-draw RUN OUT.csv", file=sys.stderr)
         return 2
     try:
-        build(argv[1], argv[2], macro=macro)
+        build(argv[1], argv[2], macro=options.get("macro"), pair=options.get("pair"))
     except (MeasurementError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -8,12 +8,13 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import MeasurementError
+from .measure import CLOCK_PERIOD, MeasurementError
 from .model import check_parameters
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model" / "aegsampler.sv"
 SAMPLES_BENCH = ROOT / "model" / "samples_tb.sv"
+PAIR_BENCH = ROOT / "model" / "pair_tb.sv"
 STARTUP_BENCH = ROOT / "model" / "startup_tb.sv"
 
 OVERRIDES = {
@@ -25,6 +26,7 @@ OVERRIDES = {
 }
 STARTUP_OVERRIDES = ("gain", "track_pole_hz", "third_order_per_v2")
 SAMPLES_FILE = "samples.txt"
+PAIR_FILE = "pair_samples.txt"
 TIMEOUT = 600
 
 
@@ -59,7 +61,7 @@ def _compile(folder, top, sources, overrides):
             raise MeasurementError(f"{source}: file not found")
     image = folder / f"{top}.vvp"
     image.unlink(missing_ok=True)
-    command = [iverilog, "-g2012", "-o", str(image), "-s", top]
+    command = [iverilog, "-g2012", "-I", str(MODEL.parent), "-o", str(image), "-s", top]
     command += [f"-P{top}.{name}={value!r}" for name, value in overrides.items()]
     command += [str(source) for source in sources]
     status, log = _run(command, folder, f"{top}.compile.log")
@@ -80,12 +82,9 @@ def _simulate(folder, image, plusargs):
     return log
 
 
-def run_samples(parameters, folder, samples, cycles, amplitude, settle=16):
-    """Held samples of a coherent sine through the model, one per 20 GHz clock period.
-
-    The sine has `cycles` periods in `samples` clock periods and peaks at `amplitude` volts.
-    Each sample is read in the middle of a hold, from the hold of period `settle` on.
-    """
+def _run_bench(top, bench, output_name, parameters, folder, samples, cycles, amplitude, settle, extra=(),
+               count=None):
+    """Compile one of the model's benches with the parameters, run it and read its samples."""
     values = check_parameters(parameters)
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -100,13 +99,42 @@ def run_samples(parameters, folder, samples, cycles, amplitude, settle=16):
         raise MeasurementError(f"amplitude {amplitude} is not finite")
 
     overrides = {OVERRIDES[name]: value for name, value in values.items()}
-    image = _compile(folder, "samples_tb", [MODEL, SAMPLES_BENCH], overrides)
-    output = folder / SAMPLES_FILE
+    image = _compile(folder, top, [MODEL, bench], overrides)
+    output = folder / output_name
     output.unlink(missing_ok=True)
     _simulate(folder, image, [f"+samples={int(samples)}", f"+cycles={int(cycles)}",
-                              f"+amplitude={amplitude!r}", f"+settle={int(settle)}",
-                              f"+out={SAMPLES_FILE}"])
-    return read_samples(output, samples)
+                              f"+amplitude={amplitude!r}", f"+settle={int(settle)}", *extra,
+                              f"+out={output_name}"])
+    return read_samples(output, count or int(samples))
+
+
+def run_samples(parameters, folder, samples, cycles, amplitude, settle=16):
+    """Held samples of a coherent sine through the model, one per 20 GHz clock period.
+
+    The sine has `cycles` periods in `samples` clock periods and peaks at `amplitude` volts.
+    Each sample is read in the middle of a hold, from the hold of period `settle` on.
+    """
+    return _run_bench("samples_tb", SAMPLES_BENCH, SAMPLES_FILE, parameters, folder, samples, cycles,
+                      amplitude, settle)
+
+
+def run_pair_samples(parameters, folder, samples, cycles, amplitude, skew_s, gain_ratio, settle=16):
+    """Held samples of a coherent sine through the interleaved pair, a0 b0 a1 b1 ..., 2 x `samples`.
+
+    Channel a holds on the falling clock edge as in run_samples, channel b on the rising edge
+    `skew_s` seconds late (early when negative), with its output multiplied by `gain_ratio`.
+    The sine has `cycles` periods in `samples` clock periods, so the 40 GS/s record holds
+    `cycles` periods too. Each channel is read in the middle of its own nominal hold.
+    """
+    skew_s, gain_ratio = float(skew_s), float(gain_ratio)
+    if not (math.isfinite(skew_s) and math.isfinite(gain_ratio)):
+        raise MeasurementError(f"skew {skew_s} and gain ratio {gain_ratio} must both be finite")
+    if not abs(skew_s) < CLOCK_PERIOD / 4:
+        raise MeasurementError(f"skew {skew_s * 1e12:.4g} ps is not within a quarter period")
+    if not gain_ratio > 0:
+        raise MeasurementError(f"gain ratio {gain_ratio} is not positive")
+    return _run_bench("pair_tb", PAIR_BENCH, PAIR_FILE, parameters, folder, samples, cycles, amplitude,
+                      settle, (f"+skew={skew_s!r}", f"+gain_ratio={gain_ratio!r}"), 2 * int(samples))
 
 
 def read_samples(path, count):

@@ -524,7 +524,7 @@ def worst_of(values, sense="max"):
 
 # bench entry
 
-def analyse(t, clock, out, inp, period, frequency, holds=HOLDS, thd=None, source=None):
+def analyse(t, clock, out, inp, period, frequency, holds=HOLDS, thd=None, source=None, delay=None):
     """Every hold figure of one transient, on the last `holds` whole holds.
 
     t, clock (clkp - clkn), out and inp (both differential) are arrays.
@@ -535,19 +535,21 @@ def analyse(t, clock, out, inp, period, frequency, holds=HOLDS, thd=None, source
     Feedthrough is the regression of the output's change since 50 % of the window on
     the input's change, over seven reads from 50 % to 80 %: the circuit's output has
     settled from the hold step by then and the next acquisition has not started.
-    Settling that outlasts 50 % is read as coupling.
+    Settling that outlasts 50 % is read as coupling. A given delay (seconds) replaces the
+    measured clock-to-output delay.
     """
     try:
-        return _analyse(t, clock, out, inp, period, frequency, holds, thd)
+        return _analyse(t, clock, out, inp, period, frequency, holds, thd, delay)
     except MeasurementError as error:
         if source is None:
             raise
         raise MeasurementError(f"{source}: {error}") from error
 
 
-def _analyse(t, clock, out, inp, period, frequency, holds, thd):
+def _analyse(t, clock, out, inp, period, frequency, holds, thd, delay):
     t, (clock, out, inp) = as_record(t, clock, out, inp)
-    delay = output_delay(t, out, clock, period)
+    if delay is None:
+        delay = output_delay(t, out, clock, period)
     windows = hold_windows(t, clock, period, delay)
     if len(windows) < holds:
         raise MeasurementError(f"too few holds: {len(windows)} in the record, need {holds}")

@@ -9,7 +9,6 @@ the time since the edge."""
 import json
 import math
 import os
-import resource
 from pathlib import Path
 
 import numpy as np
@@ -288,8 +287,7 @@ def main():
     print(f"third_order_per_v2 = {parameters['third_order_per_v2']:.4f}")
     print(f"aperture_shift_ps = {seen['aperture_shift_ps']:.2f}")
     print(f"fit_residual_uv = {seen['residual_v'] * 1e6:.1f}")
-    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    print(f"cpu_s = {sum(usage.ru_utime + usage.ru_stime for usage in used):.0f}")
+    print(f"cpu_s = {trim.cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":

@@ -1,16 +1,17 @@
-"""Plots for the datasheet: python3 -m aegsampler.plots held SIM.dat OUT.png."""
+"""Plots for the datasheet: python3 -m aegsampler.plots held SIM.dat OUT.png, or pair PAIR_SIM.dat OUT.png."""
 
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import interleave, measure
 from .measure import CLOCK_PERIOD
 
 SIZE_IN = (8, 3.6)
 DPI = 100
 HELD_TITLE = "held samples, typical corner, core extracted, mid-scale trim (sim bench)"
+PAIR_TITLE = "aegsampler_pair, typical corner, mid-scale codes, 128 interleaved samples (pair_sim bench)"
 CORNER_COLOURS = {"typical": "tab:blue", "slow": "tab:orange", "fast": "tab:green"}
 
 
@@ -100,12 +101,49 @@ def model_spectrum(frequency, level_dbc, spur, image_path, title):
     save(plt, figure, axes, image_path, title, "upper right")
 
 
+def pair_samples(data_path, image_path, title=PAIR_TITLE, frequency=measure.INPUT_FREQUENCY):
+    """The pair's interleaved mid-hold samples over the input, and their spectrum."""
+    plt = pyplot()
+    waves = measure.read_wrdata(data_path, ["clock", "output_a", "output_b", "input"])
+    t, inp = waves["time"], waves["input"]
+    channels = {name: interleave.channel(t, waves["clock"], waves[f"output_{name}"], inp, CLOCK_PERIOD,
+                                         frequency, measure.HOLDS, name) for name in "ab"}
+    a, b = channels["a"], channels["b"]
+    if b["instants"][0] < a["instants"][0]:
+        samples = interleave.interleave(b["instants"], b["middle"], a["instants"], a["middle"], CLOCK_PERIOD)
+    else:
+        samples = interleave.interleave(a["instants"], a["middle"], b["instants"], b["middle"], CLOCK_PERIOD)
+    cycles = round(frequency * CLOCK_PERIOD * measure.HOLDS)
+    power = measure.power_spectrum(samples)
+    level = 10 * np.log10(np.maximum(power / power[cycles], 1e-16))
+    bins = np.arange(level.size) / (samples.size * CLOCK_PERIOD / 2)
+
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(SIZE_IN[0], 2 * SIZE_IN[1]), dpi=DPI)
+    shown = t >= min(a["instants"][0], b["instants"][0]) - CLOCK_PERIOD
+    upper.plot(t[shown] * 1e9, inp[shown] * 1e3, color="0.6", lw=0.8, label="input at the pins")
+    for name, colour in (("a", "tab:blue"), ("b", "tab:red")):
+        upper.plot(channels[name]["instants"] * 1e9, channels[name]["middle"] * 1e3, "o", ms=3,
+                   color=colour, label=f"channel {name}, mid-hold")
+    upper.set_xlabel("sampling instant (ns)")
+    upper.set_ylabel("differential (mV)")
+    upper.set_title(title, fontsize=10)
+    upper.legend(loc="upper right", fontsize=8)
+    upper.grid(alpha=0.3)
+    lower.vlines(bins / 1e9, -120, np.maximum(level, -120), lw=0.8, color="tab:blue", label="128 samples at 40 GS/s")
+    lower.set_xlim(0, bins[-1] / 1e9)
+    lower.set_ylim(-120, 10)
+    lower.set_xlabel("frequency (GHz), 40 GS/s")
+    lower.set_ylabel("level (dBc)")
+    save(plt, figure, lower, image_path, "spectrum of the interleaved samples", "upper right")
+
+
 def main(argv):
-    if len(argv) != 4 or argv[1] != "held":
-        print("usage: python3 -m aegsampler.plots held SIM.dat OUT.png", file=sys.stderr)
+    plotters = {"held": held_samples, "pair": pair_samples}
+    if len(argv) != 4 or argv[1] not in plotters:
+        print("usage: python3 -m aegsampler.plots {held,pair} RECORD.dat OUT.png", file=sys.stderr)
         return 2
     try:
-        held_samples(Path(argv[2]), Path(argv[3]))
+        plotters[argv[1]](Path(argv[2]), Path(argv[3]))
     except measure.MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -4,9 +4,10 @@ import os
 import sys
 from pathlib import Path
 
-from . import measure
+from . import interleave, measure
 from .measure import CLOCK_PERIOD, INPUT_FREQUENCY, MeasurementError
 from .netlist import read_devices
+from .pair_trim import IMAGE_FREQUENCY
 from .stress import (current_name, needed_nodes, npn_devices, read_card, running_figures,
                      stress_figures)
 
@@ -34,6 +35,30 @@ def sim(folder):
     print(f"delay_ps = {result['delay_ps']:.2f}")
 
 
+def pair_sim(folder):
+    waves = measure.read_wrdata(folder / "pair_sim.dat", ["clock", "output_a", "output_b", "input", "supply"])
+    t = waves["time"]
+    for name, output in (("a", "output_a"), ("b", "output_b")):
+        result = interleave.channel(t, waves["clock"], waves[output], waves["input"], CLOCK_PERIOD,
+                                    INPUT_FREQUENCY, measure.HOLDS, name)
+        print(f"sample_error_{name}_lsb = {result['sample_error_lsb']:.4f}")
+        print(f"gain_{name}_db = {result['gain_db']:.3f}")
+        print(f"delay_{name}_ps = {result['delay_ps']:.2f}")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not vdd > 0:
+        raise MeasurementError("SIGNOFF_VDD is not set")
+    print(f"power_mw = {measure.power_mw(t, vdd + 0 * t, waves['supply'], CLOCK_PERIOD):.3f}")
+
+
+def pair_image(folder):
+    waves = measure.read_wrdata(folder / "pair_image.dat", ["clock", "output_a", "output_b", "input"])
+    figures = interleave.pair_figures(waves["time"], waves["clock"], waves["output_a"], waves["output_b"],
+                                      waves["input"], CLOCK_PERIOD, IMAGE_FREQUENCY, measure.HOLDS)
+    print(f"image_dbc = {figures['image_dbc']:.2f}")
+    print(f"skew_ps = {figures['skew_ps']:.4f}")
+    print(f"gain_ratio_db = {figures['gain_ratio_db']:.4f}")
+
+
 def stress(folder):
     devices = read_devices(folder / "cells.spice", folder / "run.sp")
     card = read_card(folder / "run.sp")
@@ -54,7 +79,7 @@ def stress(folder):
 
 
 def main(argv):
-    benches = {"sim": sim, "stress": stress}
+    benches = {"sim": sim, "pair_sim": pair_sim, "pair_image": pair_image, "stress": stress}
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: python3 -m aegsampler.post {{{','.join(benches)}}}", file=sys.stderr)
         return 2

@@ -33,19 +33,19 @@ def track_deck(template, header, netlist, code, drawn=False):
     return "\n".join([lines[0], header.rstrip(), f".include {netlist}", body, ""])
 
 
-def figures(log_text):
-    """The figures printed by the track deck; a figure printed twice (meas and print) must agree."""
+def figures(log_text, names=FIGURES, bench="track"):
+    """The figures printed by a track deck; a figure printed twice (meas and print) must agree."""
     found = {}
-    for name in FIGURES:
+    for name in names:
         texts = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", log_text, re.M)
         if not texts:
-            raise MeasurementError(f"the track run did not print {name}")
+            raise MeasurementError(f"the {bench} run did not print {name}")
         try:
             values = [float(text) for text in texts]
         except ValueError:
             raise MeasurementError(f"{name} = {texts!r} is not a number")
         if max(values) - min(values) > 1e-6 * max(abs(value) for value in values):
-            raise MeasurementError(f"the track run printed {name} as {', '.join(texts)}, which disagree")
+            raise MeasurementError(f"the {bench} run printed {name} as {', '.join(texts)}, which disagree")
         found[name] = values[-1]
     if re.search(r"transient op", log_text, re.I):
         raise MeasurementError("the operating point fell back to a transient")

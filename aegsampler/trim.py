@@ -10,6 +10,7 @@ import hashlib
 import json
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -128,10 +129,10 @@ def session_key(text):
     return digest.hexdigest()
 
 
-def trim_figures(folder, text, runs, sessions=SESSIONS):
-    """The 16 codes' feedthrough at the trim conditions. The grid, track and model runs of one
-    process repeat the same session, so the first to run it records its figures and the others,
-    waiting for it, read them."""
+def cached_session(folder, name, text, measure_session, label, sessions=SESSIONS):
+    """Run the deck `name` once and return what measure_session(folder) makes of it, under
+    `label`. The grid, track and model runs of one process repeat the same sessions, so the
+    first to run one records its figures and the others, waiting for it, read them."""
     key = session_key(text)
     sessions.mkdir(parents=True, exist_ok=True)
     record = sessions / f"{key}.json"
@@ -139,19 +140,28 @@ def trim_figures(folder, text, runs, sessions=SESSIONS):
         fcntl.flock(lock, fcntl.LOCK_EX)
         if record.is_file():
             try:
-                figures = json.loads(record.read_text())["feedthrough_db"]
+                figures = json.loads(record.read_text())[label]
             except (ValueError, KeyError, TypeError) as error:
                 raise MeasurementError(f"{record}: garbled ({error})")
-            if len(figures) != len(runs):
-                raise MeasurementError(f"{record} holds {len(figures)} codes, not {len(runs)}")
             print(f"note: trim session {key[:12]}: the figures of an identical session, from {record}")
-            return figures
-        run_ngspice(folder, "trim.sp", text)
-        figures = [measure_run(folder / name, TRIM_HOLDS)["feedthrough_db"] for _, _, name in runs]
+            return figures, record
+        run_ngspice(folder, name, text)
+        figures = measure_session(folder)
         partial = record.with_name(record.name + ".partial")
-        partial.write_text(json.dumps({"feedthrough_db": figures, "folder": str(folder)}))
+        partial.write_text(json.dumps({label: figures, "folder": str(folder)}))
         os.replace(partial, record)
-        return figures
+        return figures, record
+
+
+def trim_figures(folder, text, runs, sessions=SESSIONS):
+    """The 16 codes' feedthrough at the trim conditions."""
+    def feedthrough(where):
+        return [measure_run(where / name, TRIM_HOLDS)["feedthrough_db"] for _, _, name in runs]
+
+    figures, record = cached_session(folder, "trim.sp", text, feedthrough, "feedthrough_db", sessions)
+    if not isinstance(figures, list) or len(figures) != len(runs):
+        raise MeasurementError(f"{record} holds {len(figures)} codes, not {len(runs)}")
+    return figures
 
 
 def production_trim(env, drawn=False):
@@ -195,6 +205,12 @@ def main():
     print(f"feedthrough_db = {trimmed['feedthrough_db']:.2f}")
     print(f"feedthrough_untrimmed_db = {untrimmed['feedthrough_db']:.2f}")
     print(f"sample_error_trimmed_lsb = {trimmed['sample_error_lsb']:.3f}")
+
+
+def cpu_seconds():
+    """CPU time of this process and the simulations it has waited for."""
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(usage.ru_utime + usage.ru_stime for usage in used)
 
 
 def command(entry):

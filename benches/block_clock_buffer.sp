@@ -43,9 +43,19 @@ let swing = 1
 let edge = 0
 let duty = 50
 let k = 0
+let lost = 0
 while k < 5
   let t1 = first + k*period
   let t2 = t1 + period
+
+  * a failed crossing keeps its old value, so each starts at zero and is checked
+  let up = 0
+  let down = 0
+  let next = 0
+  let r20 = 0
+  let r80 = 0
+  let f80 = 0
+  let f20 = 0
   meas tran hi max vd from=$&t1 to=$&t2
   meas tran lo min vd from=$&t1 to=$&t2
   let pp = hi - lo
@@ -58,6 +68,10 @@ while k < 5
   meas tran r80 when vd=$&high80 rise=1 td=$&r20
   meas tran f80 when vd=$&high80 fall=1 td=$&t1
   meas tran f20 when vd=$&low20 fall=1 td=$&f80
+  let found = (up gt t1) * (down gt up) * (next gt down) * (r20 gt t1) * (r80 gt r20) * (f80 gt t1) * (f20 gt f80)
+  if found = 0
+    let lost = lost + 1
+  end
   let share = 100*(down - up)/(next - up)
   if pp < swing
     let swing = pp
@@ -72,6 +86,10 @@ while k < 5
     let duty = share
   end
   let k = k + 1
+end
+if lost gt 0
+  echo "error: clock periods without all their crossings"
+  quit 1
 end
 let swing_mv = 1000*swing
 let edge_ps = 1e12*edge

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reading and arithmetic against the kit's VBIC model cards and
 the SG13G2 process specification (rows 1 to 11). The first transistor-level cut was then read and run
 block by block, and its planned repair read again (rows 12 to 22, numbered as in that review). Rows S1 to
-S9 were found in simulation while building, and rows 23 to 31 come from the reviews of the drawn core and
+S11 were found in simulation while building, and rows 23 to 31 come from the reviews of the drawn core and
 of the plan for the drawn macro and the pair. Each row names the test or signoff run that now covers it.
 "Open" means the row is still listed in ``signoff/pending`` or as a listed miss of the test suite.
 
@@ -240,6 +240,26 @@ Found in simulation
        loads of the drawn top (extracted blocks, signoff run), close to the -30 dB row. The delay taken
        from the acquisition's own edge would change every figure and is not built yet.
      - row feedthrough_mismatch_slow; doc/failures.md
+   * - S10
+     - In the pair, the Cclk codes found at 27 C do not hold the channels' feedthrough at 105 C on every
+       mismatch sample. With the mismatch draw of an earlier pair netlist, sample 2 at typical, 105 C
+       read -26.9 and -28.9 dB of feedthrough on its two channels and -36.44 dBc of image. At 19.0625
+       GHz a feedthrough F moves a channel's mid-hold sample by about F over its gain in phase and in
+       amplitude, so a difference between the channels' feedthrough shows as skew and gain ratio.
+     - costs the pair's image margin at 105 C
+     - Open. The draw of the present netlist reads -44.70 to -47.01 dBc at -40 and 105 C, and -31.54 to
+       -41.89 dB of feedthrough at 105 C on the two samples' channels (signoff run of
+       ``signoff/aegsampler_pair.toml``). The null's drift with temperature belongs to the single
+       macro's cells, whose rows judge feedthrough with mismatch at 27 C and at slow, -40 C only.
+     - row image_temperature; ``signoff/pending``
+   * - S11
+     - A channel's output can move before its own acquisition, as in S9: on one mismatch sample of the
+       pair at its skew end code, channel b's clock-to-output delay read 4.44 ps against 11.2 ps, and
+       its windows were refused as not holds.
+     - voids a pair record
+     - The two channels are one circuit, so a channel whose own delay leaves windows that are not holds
+       takes the other channel's delay, and the trim prints a note; both failing is a failure.
+     - tests/test_interleave.py
 
 Drawn core
 ----------
@@ -318,13 +338,22 @@ netlists, the model cards and Magic's extraction tables (rows 27 to 31).
      - rppd mismatch alone gives the two channels of the pair about 1.75 % of gain difference at one
        sigma, an image of -41 dBc against the -40 dBc row.
      - blocks the pair's image row
-     - A gain trim per channel in the plan. Not built yet: the pair is listed in ``signoff/pending``.
-     - the pair's image rows (not built yet)
+     - A gain trim a channel (``spice/gain_trim.sp``) on the inverter's own tail line, 15 steps of
+       about 0.45 % (0.039 dB of gain ratio a step of the two codes' difference), larger than the
+       planned 0.3 % because one mismatch sample put the channels 4.9 % apart at the zero codes. The
+       five mismatch samples read -24.05 to -38.07 dBc of image before the skew and gain trims and
+       -50.06 to -68.51 dBc after, with at most 0.04 dB of gain ratio left (signoff run of
+       ``signoff/aegsampler_pair.toml``, reused cells extracted, new cells schematic).
+     - rows image, image_mismatch and image_temperature, with image_untrimmed and gain_ratio printed
+       (pair_trimmed bench)
    * - 28
      - A skew DAC with lv nMOS drains on the clock buffer's loads sees up to 2.7 V.
      - blocks lv_max
-     - An hv cascode on each load in the plan. Not built yet.
-     - lv_max on the pair's stress bench (not built yet)
+     - ``spice/skew_trim.sp`` reaches each load of the limiting pair through an hv nMOS cascode whose
+       gate is on vbn, both always connected, and its lv sinks and switches sit below. The pair's
+       stress bench, power-up from 0 V included, with every trim bit on, reads lv_max of 1.40 V at
+       worst, at fast, 2.75 V, -40 C, on a Cclk switch (signoff run).
+     - row lv_max on the pair's stress bench at 2.75 V, -40 and 105 C, every corner
    * - 29
      - LVS of an assembled top fails on the ten ideal wire-load capacitors in the top netlist.
      - blocks the macro's configuration
@@ -346,5 +375,9 @@ netlists, the model cards and Magic's extraction tables (rows 27 to 31).
    * - 31
      - A skew sweep over 32 codes makes a pair_trimmed run 23 to 60 minutes.
      - costs CPU
-     - Read the zero codes and one end code, compute, confirm with the neighbours. Not built yet.
-     - the pair_trimmed CPU time (not built yet)
+     - The search reads the zero codes, the skew end code alone and the gain end codes alone, solves
+       both codes together from the 2 x 2 slopes, then steps to a neighbour while the image falls, six
+       records at most. Every run of the signoff run took 4 records. A typical run took 10.1 minutes of
+       CPU with its 16-code Cclk session, the other full runs 10.3 to 12.3 minutes (cpu_s of each
+       pair_trimmed log, signoff run).
+     - the pair_trimmed CPU time of each run, printed in its log; doc/failures.md

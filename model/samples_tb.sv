@@ -43,16 +43,14 @@ module samples_tb;
         $fatal(1, "%s", message);
     endtask
 
+    `include "plusargs.svh"
+
     // run settings
     initial begin
-        if (!$value$plusargs("samples=%d", samples) || samples < 1)
-            refuse("+samples=N with N at least 1 is required");
-        if (!$value$plusargs("cycles=%d", cycles) || cycles < 1)
-            refuse("+cycles=M with M at least 1 is required");
-        if (!$value$plusargs("amplitude=%f", amplitude))
-            refuse("+amplitude=A is required");
-        if (!$value$plusargs("settle=%d", settle) || settle < 0)
-            refuse("+settle=K with K at least 0 is required");
+        read_whole("samples", 1, samples);
+        read_whole("cycles", 1, cycles);
+        read_real("amplitude", amplitude);
+        read_whole("settle", 0, settle);
         if (!$value$plusargs("out=%s", path))
             refuse("+out=PATH is required");
         file = $fopen(path, "w");

@@ -208,3 +208,45 @@ def test_a_lef_without_size_or_pins_fails(tmp_path):
     lef.write_text("VERSION 5.7 ;\nMACRO aegsampler\n  SIZE 10 BY 10 ;\nEND aegsampler\n")
     with pytest.raises(MeasurementError, match="no pins"):
         read_lef(lef)
+
+
+PAIR_LOG = """cclk trim channel a 0000: feedthrough -41.13 dB at the trim conditions
+search record 1: trim_a 0010 trim_b 0011 skew 10000 gain_a 1000 gain_b 1000: image -46.14 dBc, skew -0.004 ps
+note: trim session 3e327800c0ff: the figures of an identical session
+codes: trim_a 0010 trim_b 0011 skew 01111 gain_a 0110 gain_b 1010
+trim_a_code = 2
+trim_b_code = 3
+skew_code = 15
+gain_a_code = 6
+gain_b_code = 10
+search_records = 5
+image_dbc = -58.18
+image_untrimmed_dbc = -46.14
+skew_ps = -0.0199
+gain_ratio_db = 0.0017
+cpu_s = 908
+"""
+
+
+def test_pair_log_reads_its_figures_past_the_trim_lines(tmp_path):
+    from aegsampler.datasheet import read_pair_log
+    path = tmp_path / "command.log"
+    path.write_text(PAIR_LOG)
+    figures = read_pair_log(path)
+    assert figures["skew_code"] == 15 and figures["image_dbc"] == -58.18 and figures["cpu_s"] == 908
+
+
+@pytest.mark.parametrize("text, message", [
+    (PAIR_LOG.replace("image_dbc = -58.18\n", ""), "no image_dbc"),
+    (PAIR_LOG + "skew_ps = 0.1\n", "printed twice"),
+    (PAIR_LOG.replace("gain_ratio_db = 0.0017", "gain_ratio_db = fast"), "line 14: .fast. is not a number"),
+    (PAIR_LOG + "the pair did something\n", "not understood"),
+])
+def test_pair_log_refuses_a_missing_repeated_or_garbled_figure(tmp_path, text, message):
+    from aegsampler.datasheet import read_pair_log
+    path = tmp_path / "command.log"
+    path.write_text(text)
+    with pytest.raises(MeasurementError, match=message):
+        read_pair_log(path)
+    with pytest.raises(MeasurementError, match="no such file"):
+        read_pair_log(tmp_path / "none.log")

@@ -217,3 +217,13 @@ def test_python_model_agrees_with_icarus(held):
     reads = (SETTLE + np.arange(SAMPLES)) * per_period + 3 * per_period // 4
     # both take the same steps, so only rounding parts them
     assert np.max(np.abs(out[reads] - samples)) < 1e-9
+
+
+@pytest.mark.parametrize("argument", ["+samples=fast", "+samples=4x", "+amplitude=0.1volt", "+settle=-1"])
+def test_samples_bench_refuses_a_malformed_setting(tmp_path, argument):
+    image = icarus._compile(tmp_path, "samples_tb", [icarus.MODEL, icarus.SAMPLES_BENCH], {})
+    good = {"samples": "4", "cycles": "1", "amplitude": "0.1", "settle": "0", "out": "samples.txt"}
+    name = argument[1:].split("=")[0]
+    plusargs = [f"+{key}={value}" for key, value in good.items() if key != name] + [argument]
+    with pytest.raises(MeasurementError, match="FAIL"):
+        icarus._simulate(tmp_path, image, plusargs)

@@ -128,3 +128,40 @@ def test_a_schematic_figure_in_the_macro_run_fails(tmp_path):
     path.write_text("row,where,value,unit,netlist\nthd,typical,-47,dBc,schematic\n")
     with pytest.raises(MeasurementError, match="not from its extraction"):
         macro_views(read_values(path)[1])
+
+
+def test_pair_run_names_its_mixed_view_and_refuses_another_mix(tmp_path):
+    from aegsampler.results import PAIR_NEW_CELLS, PAIR_VIEW, pair_views
+    netlists = tmp_path / "netlists"
+    netlists.mkdir()
+    for cell in PAIR_NEW_CELLS:
+        (netlists / f"{cell}.schematic.spice").write_text("* schematic\n")
+    views = pair_views({"image": {"schematic"}}, netlists)
+    assert views == {"image": {PAIR_VIEW}}
+    assert view_words({"figure": "pair_trimmed.image_dbc"}, views["image"], ()) == PAIR_VIEW
+    assert view_words({"figure": "pair_model.sfdr_db"}, views["image"], ()) == "model"
+    with pytest.raises(MeasurementError, match="comes from"):
+        pair_views({"image": {"schematic", "extracted blocks"}}, netlists)
+    (netlists / "sef.schematic.spice").write_text("* schematic\n")
+    with pytest.raises(MeasurementError, match="as schematics"):
+        pair_views({"image": {"schematic"}}, netlists)
+
+
+def test_grid_table_keeps_each_place_and_marks_a_miss(tmp_path):
+    from aegsampler.results import grid
+    spec = tmp_path / "spec"
+    spec.mkdir()
+    (spec / "values.csv").write_text(
+        "row,where,value,unit,netlist\n"
+        "image,slow temp=-40 vdd=2.25,-45.5,dBc,schematic\nimage,fast temp=105 vdd=2.75,-38.2,dBc,schematic\n"
+        "image_untrimmed,fast temp=105 vdd=2.75,-30,dBc,schematic\n")
+    lines = grid(tmp_path).splitlines()
+    assert "| image | slow temp=-40 vdd=2.25 | -45.5 dBc | at most -40 | met |" in lines
+    assert "| image | fast temp=105 vdd=2.75 | -38.2 dBc | at most -40 | **unmet** |" in lines
+    assert "| image_untrimmed | fast temp=105 vdd=2.75 | -30 dBc | printed | printed |" in lines
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\nnorow,slow,1,dB,schematic\n")
+    with pytest.raises(MeasurementError, match="not a row"):
+        grid(tmp_path)
+    (spec / "values.csv").unlink()
+    with pytest.raises(MeasurementError, match="no such file"):
+        grid(tmp_path)

@@ -5,7 +5,9 @@ aegsampler is a 20 GS/s differential track-and-hold hard macro on IHP SG13G2. It
 signal path is a switched-emitter-follower track-and-hold built from npn13G2, rppd and cap_cmim, with
 hold-mode feedthrough cancelled by a cross-coupled capacitor bank (Cclk) that a 4-bit code trims. It is
 delivered as one drawn hard macro of 342 um by 204 um with its GDS and LEF abstract, signed off on the
-flat extraction of the whole layout.
+flat extraction of the whole layout. A second macro, aegsampler_pair, samples one input with two channels
+of the same cells on the two clock edges, 40 GS/s in all, with its skew and gain trims. It is signed off
+at transistor level and has no layout yet (see Interleaved pair below).
 
 ```
  inp/inn ─▶ tia ─▶ follower_inverter ──B──▶ sef (Q1, C_H) ──H──▶ driver ─▶ outp/outn
@@ -199,6 +201,109 @@ simulated with the MOS fingers merged, as for the blocks. The table is rewritten
 | bandwidth_dropped | at least 20 | GHz |  | 26.38 |  | extracted macro | met |
 <!-- end of macro table -->
 
+## Interleaved pair
+
+aegsampler_pair is a second macro built from the same drawn cells: two channels sample one input on the
+two edges of the 20 GHz clock, so the pair delivers 40 GS/s as two 20 GS/s streams 25 ps apart, each into
+its own 5-bit sub-ADC. Channel a holds on the falling crossing of clkp - clkn like the single macro, and
+channel b on the rising crossing, because its switch pairs take the clock lines the other way round.
+Its own figure is the interleaving image at fs/2 - fin, which a skew dt between the channels sets at
+pi fin dt relative to the signal and a gain difference dg at dg/2.
+
+```
+                 ┌▶ follower_inverter ─B_a─▶ sef_a + cclk_bank_a ─H_a─▶ driver_a ─▶ outp_a/outn_a
+ inp/inn ─▶ tia ─┤        ▲ gain_trim_a
+                 └▶ follower_inverter ─B_b─▶ sef_b + cclk_bank_b ─H_b─▶ driver_b ─▶ outp_b/outn_b
+                          ▲ gain_trim_b
+ clkp/clkn ─▶ clock_buffer_pair (fan-out 4) ─▶ ckt/ckh to a, ckh/ckt to b
+                  ▲ skew_trim on the limiting pair's loads
+ iref ─▶ mirror_bank + pair_bias ─▶ every tail of both channels
+```
+
+`spice/aegsampler_pair.sp` instantiates the single macro's tia, mirror bank and two channels of its
+follower_inverter, sef, cclk_bank and driver, all unchanged, and four new cells:
+
+| block | file | design current | content |
+|---|---|---|---|
+| clock_buffer_pair | spice/clock_buffer_pair.sp | 14.6 mA | the single buffer's termination and limiting pair with its loads brought out and their shared resistor halved to 7.5 ohm for the skew trim's current, and followers of twice the current, each driving one switch pair of each channel |
+| skew_trim | spice/skew_trim.sp | 0.67 mA | offset-binary current DAC (10000 is zero): a fixed 16-LSB sink on one load of the limiting pair and switched sinks of 1 to 16 LSB of 20 uA on the other, lv sinks from their own diode under an hv cascode on each load; about 0.06 ps of spacing a step at the clock lines, and a code above 10000 moves channel b later |
+| gain_trim | spice/gain_trim.sp | 1 mA | one a channel: the inverter's own tail line, a diode fed by a near-PTAT copy of the tia's line plus four binary steps of 10.8 uA from the fixed line; at 1000 the inverter's tails carry the single macro's 5 mA, and each code step moves the channel's gain by about 0.45 % |
+| pair_bias | spice/pair_bias.sp | 2 mA | copies of the mirror bank's two npn lines, turned around into channel b's sampler and driver diode currents and the skew trim's 30 uA, and the second 1 mA of the shared hold-cascode base line under a diode-connected npn |
+
+### Pins of the pair
+
+| pin | direction | level |
+|---|---|---|
+| vcc, gnd | supply | 2.25 to 2.75 V |
+| inp, inn | analog in | as the single macro, one 50 ohm termination a side by the one TIA |
+| clkp, clkn | clock in | as the single macro; channel a holds while clkp < clkn, channel b while clkp > clkn |
+| outp_a, outn_a, outp_b, outn_b | analog out | each pair as the single macro's output, into its own 50 ohm load plus 50 fF |
+| iref | bias in | 100 uA, as the single macro |
+| trim_a[3:0], trim_b[3:0] | static in | each channel's Cclk code |
+| skew[4:0] | static in | offset binary, 10000 is zero |
+| gain_a[3:0], gain_b[3:0] | static in | offset binary, 1000 is zero; a higher code raises that channel's gain |
+
+Every static pin is 0 or vddl (1.08 to 1.32 V).
+
+### Trim of the pair
+
+The pair's production trim (`python3 -m aegsampler.pair_trim`, the pair_trimmed bench) runs at 27 C and
+2.5 V. It trims both channels' Cclk banks in one ngspice session, each code on both channels at once,
+with 12 holds a code of the 4.0625 GHz input, and keeps each channel's code of least feedthrough. It then
+applies a 19.0625 GHz sine (61 cycles in 128 interleaved samples) and fits one sine to each channel's
+mid-hold samples: the phase difference gives the departure of b's spacing after a from 25 ps (skew) and
+the amplitude ratio the gain ratio. Both are close to linear in their codes, so the trim reads the record
+at the zero codes and one record at an end code of each (skew 11111, then gains 0001 and 1111). Each
+code moves both figures (the gain codes move each inverter's delay, the skew code each channel's share of
+the period), so the two codes are solved together from the four slopes. The trim then steps to a
+neighbour while the image falls, six records at most, and every run of the signoff run took four. A
+channel whose output moves before its own acquisition, so that its measured clock-to-output delay leaves
+windows that are not holds, takes the other channel's delay, and the log says so. The rows marked after
+trim re-run the pair at the corner's own supply and temperature with those codes. Records that repeat
+one another within a run are simulated once (`build/trim_sessions`). A typical run takes about 10 CPU
+minutes.
+
+### Results of the pair
+
+Each figure below comes from one `signoff run` of `signoff/aegsampler_pair.toml`. The reused cells are
+simulated from their extraction, the four new cells as schematics, and the wires between the blocks are
+estimated in `spice/pair_wire_loads.sp`: each channel's B, H and output nets as drawn in the single
+macro, and the tia's outputs and the clock lines at twice their drawn figure plus 5 fF. The pair has no
+layout yet. The table is rewritten by `make post`.
+
+<!-- pair table: generated by make post, do not edit -->
+| row | limit | unit | typical | slow | fast | view | status |
+|---|---|---|---|---|---|---|---|
+| image | at most -40 | dBc | -51.53 | -49.01 | -53.61 | extracted reused cells, schematic new cells | met |
+| image_mismatch | at most -40 | dBc | -50.06 |  |  | extracted reused cells, schematic new cells | met |
+| image_temperature | at most -40 | dBc | -44.7 |  |  | extracted reused cells, schematic new cells | met |
+| image_untrimmed | printed | dBc | -48.2 | -42.46 | -53.61 | extracted reused cells, schematic new cells | stretch |
+| image_mid_scale | at most -40 | dBc | -47.83 |  |  | extracted reused cells, schematic new cells | met |
+| skew | printed | ps | -0.0405 | -0.0482 | 0.0028 | extracted reused cells, schematic new cells | stretch |
+| gain_ratio | printed | dB | -0.0158 | 0.032 | -0.0361 | extracted reused cells, schematic new cells | stretch |
+| thd | at most -34 | dBc | -46.77 | -45.04 | -49.52 | extracted reused cells, schematic new cells | met |
+| feedthrough_a | at most -30 | dB | -60.91 | -67.62 | -40.68 | extracted reused cells, schematic new cells | met |
+| feedthrough_b | at most -30 | dB | -69.54 | -49.63 | -40.59 | extracted reused cells, schematic new cells | met |
+| bandwidth_a | at least 20 | GHz | 25.51 | 21.57 | 30.17 | extracted reused cells, schematic new cells | met |
+| bandwidth_b | at least 20 | GHz | 25.27 | 21.23 | 30.05 | extracted reused cells, schematic new cells | met |
+| s11 | at most -10 | dB | -30.97 | -22.33 | -27.01 | extracted reused cells, schematic new cells | met |
+| sample_error_a | at most 0.5 | LSB | 0.1222 | 0.1904 | 0.1152 | extracted reused cells, schematic new cells | met |
+| sample_error_b | at most 0.5 | LSB | 0.1154 | 0.1898 | 0.1134 | extracted reused cells, schematic new cells | met |
+| power | printed | mW | 213.4 | 158.3 | 279.8 | extracted reused cells, schematic new cells | stretch |
+| vce | at most 1.6 | V | 1.57 | 1.582 | 1.559 | extracted reused cells, schematic new cells | met |
+| veb_reverse | at most 1.0 | V | 0.1234 | 0.1215 | 0.1246 | extracted reused cells, schematic new cells | met |
+| lv_max | at most 1.65 | V | 1.376 | 1.382 | 1.4 | extracted reused cells, schematic new cells | met |
+| vce_int_min | at least 0.2 | V | 0.237 | 0.2388 | 0.2426 | extracted reused cells, schematic new cells | met |
+| ic_emitter_max | at most 3.5 | mA | 1.362 | 1.256 | 1.477 | extracted reused cells, schematic new cells | met |
+| sfdr | printed | dB | 46.98 |  |  | model | stretch |
+| skew_lsb | printed | ps | 0.05924 | 0.06445 | 0.05841 | extracted reused cells, schematic new cells | stretch |
+<!-- end of pair table -->
+
+`make pair` runs the pair's whole circuit at typical at the mid-scale codes and plots its 128
+interleaved samples and their spectrum (`build/plots/pair_samples.png`). `make pair-grid` runs the
+trimmed bench at both supply ends and both temperature ends of the slow and fast processes and records
+every figure in `doc/pair_grid.md`.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design machines (see `signoff help`).
@@ -208,7 +313,7 @@ everything that failed is on the pending list. The project writes no checker of 
 judges.
 
 The macro holds no clocked logic, so it has no OpenROAD flow, no logic bench and no logic fault.
-Six planted faults are run by the faults checks:
+Seven planted faults are run by the faults checks:
 
 | fault | kind | configuration | caught by |
 |---|---|---|---|
@@ -218,6 +323,7 @@ Six planted faults are run by the faults checks:
 | the Cclk cross-couplings drawn straight | layout | cclk_bank | LVS |
 | one finger of the driver's tail p left off the tail's gate line | layout | driver | LVS |
 | the clock pair landed on the sampler's lines the wrong way round, its legs overlapping | layout | macro | LVS |
+| the skew trim's top bit drawn at twice its weight, which skews the pair at its mid-scale codes | circuit, in the pair's schematic | aegsampler_pair | image_mid_scale |
 
 ## Running it
 
@@ -234,20 +340,22 @@ make test
 ```
 
 Both create `build/venv` with the packages of `requirements.txt` on first use. `make test` runs
-`signoff/aegsampler.toml` and `signoff/macro.toml` side by side and then the seven blocks' own
-configurations, and prints each configuration's wall and CPU time. Within one run, the trimmed, track and
-model benches that repeat the same 16-code trim session simulate it once (`build/trim_sessions`, keyed by
-the deck and the content of every file it includes). Further targets:
+`signoff/aegsampler.toml`, `signoff/macro.toml` and `signoff/aegsampler_pair.toml` side by side and then
+the seven blocks' own configurations, and prints each configuration's wall and CPU time. Within one run,
+the trimmed, track and model benches that repeat the same trim session or pair record simulate it once
+(`build/trim_sessions`, keyed by the deck and the content of every file it includes). Further targets:
 
 | target | what it does |
 |---|---|
 | `make layout` | draws every block that has a script in `layout/` (one Magic Tcl file a block, sharing `layout/shapes.tcl`), then the top from `layout/aegsampler.tcl`, with its GDS, LEF and merged extraction, into `build/layout/` |
-| `make post` | `signoff run` of `signoff/aegsampler.toml` and of `signoff/macro.toml`, then rewrites both results tables above |
+| `make post` | `signoff run` of `signoff/aegsampler.toml`, `signoff/macro.toml` and `signoff/aegsampler_pair.toml`, then rewrites the three results tables above |
+| `make pair` | the pair's whole circuit at typical at its mid-scale codes, and `build/plots/pair_samples.png` |
+| `make pair-grid` | the pair's trimmed bench at both supply ends and both temperature ends of the slow and fast processes, recorded in `doc/pair_grid.md` |
 | `make drops` | the block currents at the fast corner and the supply and ground drops of the drawn straps |
 | `make wires` | the drawn top's wire capacitance net by net against `spice/wire_loads.sp` |
 | `make trim CORNER=slow` | the production trim at that corner's process, 27 C and 2.5 V, and the trimmed figures at the corner |
 | `make model CORNER=typical` | the model bench at that corner: production trim, the transient, the fit and the Icarus runs |
-| `make datasheet` | writes `doc/datasheet.md` and its plots from the last `signoff run` of `signoff/aegsampler.toml` |
+| `make datasheet` | writes `doc/datasheet.md` and its plots from the last `signoff run` of `signoff/aegsampler.toml`, `signoff/macro.toml` and `signoff/aegsampler_pair.toml` |
 | `make second-draw` | the trimmed bench at typical on five mismatch samples of another seed, recorded in `doc/second_draw.csv` for the datasheet's trim codes |
 | `make corners` | every bench at every corner, one by one |
 | `make crossed` | each bench once at the crossed corners of `crossed/corners.toml`, written to `doc/crossed_corners.md` |
@@ -308,6 +416,14 @@ extracted: transistor THD -47.29 dBc, model THD -47.49 dBc (thd_error_db -0.20 d
 4 min 52 s of CPU (cpu_s in its log). The trimmed bench reads THD -47.30 dBc for the same circuit and
 code after 8 periods, because the stimulus starts the coupling capacitors in their steady state
 (doc/failures.md). `make model` was not run at slow and fast for this design.
+
+The pair's model bench (pair_model in `signoff/aegsampler_pair.toml`, `python3 -m aegsampler.pair_model`)
+fits the same five parameters from channel a of one trimmed pair record at typical, after 16 settling
+periods rather than 160 because its figure is a stretch figure, and takes the skew and the gain ratio from
+the pair's trimmed 19.0625 GHz record. `model/pair_tb.sv` then runs two instances of the model in Icarus,
+channel b on the other clock edge, delayed by the skew and scaled by the gain ratio, for 1024 samples a
+channel (2048 interleaved at 40 GS/s) of 209 cycles (4.08 GHz). The signoff run read an SFDR of 46.98 dB
+and a model image of -59.57 dBc at typical, with -0.0405 ps of skew and -0.0158 dB of gain ratio.
 
 ## Levels
 

@@ -2,9 +2,68 @@
 
 Each entry is a failure met while building the macro, with its cause and the fix. Figures are schematic
 figures from the bench and corner named unless an entry says they come from the extracted layout. The
-entries of the assembled macro come first, then those of the bias repair and of the last four blocks
-drawn, then those of the hold-path repair, then the layout of the core, then those of the first
+entries of the interleaved pair come first, then those of the assembled macro, then those of the bias
+repair and of the last four blocks drawn, then those of the hold-path repair, then the layout of the core, then those of the first
 transistor-level cut.
+
+# Interleaved pair
+
+The pair's figures come from its benches with the reused cells extracted and the four new cells as
+schematics.
+
+## Gain trim step and range
+
+The first gain trim added steps of 5.4 uA (1.07 % of the channel's 0.5 mA tail line) for a planned
+0.3 % of gain a step. A search record that moved channel b's code from 1000 to 1111 and the skew code
+from 10000 to 11111 at once read 0.0138 dB (0.16 %) a step (pair_trimmed at typical, schematic new
+cells), and the first mismatch run at typical put one sample's channels 4.9 % apart at the zero codes
+(gain ratio -0.4354 dB, sample 1), beyond the 2.4 % that 15 steps of 0.16 % reach. Fix: steps of 10.8 uA. Measured with
+the skew code held, both channels' codes moved by 7 the other way round from 1000 read 0.039 dB (0.45 %)
+a step of their difference, so the difference reaches 6.7 % either way.
+
+## Skew and gain codes move each other's figure
+
+The first search read the zero codes and one record with the skew code and both gain codes at their
+ends, and solved each code from its own figure. The gain codes move each inverter's current and with
+it that channel's delay (0.019 ps a step of the difference at typical), and the skew code moves the
+share of the clock period that each channel tracks and with it the amplitude at 19.0625 GHz (-0.0037 dB a
+skew step), so the skew slope read 0.095 ps a code against 0.077 ps with the gains held. On mismatch
+sample 4 at typical the computed codes left 0.173 ps of skew and -40.28 dBc of image. Fix: one record
+for each end code, the zero record with them, and the two codes solved together from the 2 x 2 slopes;
+the computed codes of the same five samples then read -53.31 to -61.22 dBc (pair_trimmed, signoff sim at
+typical).
+
+## Pair bias and gain trim copies near their limits
+
+The first pair stress run (typical, slow and fast, 2.25 and 2.75 V, -40 and 105 C) found three faults in
+the pair's new cells. The hold-cascode line's second 1 mA sink in pair_bias sat under a diode-connected
+hv nMOS that dropped so much at slow, 2.25 V that the npn saturated, and the operating point failed with
+"timestep too small" on it; a diode-connected npn replaced the hv nMOS. The npn copies that feed the
+p-type turn-arounds of pair_bias and gain_trim reached 1.58 V of vce at slow, 2.75 V, -40 C, so each
+collector took 600 to 700 ohm. That limit was still read at 1.58 V afterwards, in the power-up ramp when
+vcc passes 1.6 V before the near-PTAT line carries current, and the row is met. With every gain bit on,
+the inverter's tails of channel a read 0.196 V of intrinsic vce at typical, 2.25 V, 105 C, because the
+channel's line carried 0.5 mA at code 1000 against the single macro's loaded line; at 0.47 mA the tails
+carry the single macro's 5 mA at 1000 and read 0.237 V (signoff run).
+
+## A channel's delay read early
+
+On mismatch sample 5 at typical, with the skew code at its end (11111), channel b's output moved about
+5 ps before its acquisition, as the single macro's S9 sample does. The folded output slope then crossed a
+tenth of its range early, the clock-to-output delay read 4.44 ps against 11.2 ps, and the windows were
+refused as not holds (slope ratio 0.55 against 0.5), so the run failed. Fix: a channel whose own delay
+fails takes the other channel's delay, with a note in the trim's log, because both channels are one
+circuit; measure.analyse takes a given delay for it.
+
+## Pair trim over its CPU budget
+
+The first pair_trimmed run at typical took 908 s of CPU against 12 minutes: 330 s for the 16 Cclk codes
+of 8 + 16 + 1 periods, 71 s a 19.0625 GHz record, and three corner records that repeated search
+records under other waveform names, so the session cache could not match them. Fixes: every record
+writes one waveform name, so that at the trim conditions the corner's records are the search's; the Cclk
+session takes 12 holds a code after 4 settling periods; and the image records run with a 1 ps largest
+step, which read the image, skew and gain ratio at typical within 0.03 dB, 0.001 ps and 0.0002 dB of
+0.5 ps in 60 % of the CPU.
 
 ## Top layout: risers on the wrong net
 
