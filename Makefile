@@ -30,9 +30,9 @@ pair: $(VENV)/.installed layout
 # the pair's trimmed bench at both supply ends and both temperature ends of the slow and fast
 # processes, the codes found at 27 C and 2.5 V held; recorded in doc/pair_grid.md, misses too
 pair-grid: $(VENV)/.installed layout
-	signoff sim $(PAIR) pair_trimmed --corner slow,fast --at vdd=2.25,2.75 --at temp=-40,105 \
-		--samples 0 --out build/pair_grid > build/pair_grid.log 2>&1 || { tail -20 build/pair_grid.log; exit 1; }
-	python3 -m aegsampler.results --grid build/pair_grid > doc/pair_grid.md
+	@signoff sim $(PAIR) pair_trimmed --corner slow,fast --at vdd=2.25,2.75 --at temp=-40,105 \
+		--samples 0 --out build/pair_grid > build/pair_grid.log 2>&1; status=$$?; tail -12 build/pair_grid.log; \
+	python3 -m aegsampler.results --grid build/pair_grid > doc/pair_grid.md || exit 1; exit $$status
 
 test: pytest signoff
 

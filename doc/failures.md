@@ -55,6 +55,14 @@ refused as not holds (slope ratio 0.55 against 0.5), so the run failed. Fix: a c
 fails takes the other channel's delay, with a note in the trim's log, because both channels are one
 circuit; measure.analyse takes a given delay for it.
 
+## Image at slow, 2.25 V, 105 C
+
+`make pair-grid` read the pair's image at -39.2 dBc at the slow process, 2.25 V, 105 C with the codes
+found at 27 C and 2.5 V, against -40 dBc, with no mismatch. The skew stayed at -0.018 ps, and the
+channels' gain ratio read -0.189 dB there against 0.032 dB at 2.25 V, -40 C. The other seven grid
+points read -44.11 to -74.4 dBc (doc/pair_grid.md). Not fixed: no row judges the grid, and the miss is
+listed in signoff/pending.
+
 ## Pair trim over its CPU budget
 
 The first pair_trimmed run at typical took 908 s of CPU against 12 minutes: 330 s for the 16 Cclk codes
