@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reading and arithmetic against the kit's VBIC model cards and
 the SG13G2 process specification (rows 1 to 11). The first transistor-level cut was then read and run
 block by block, and its planned repair read again (rows 12 to 22, numbered as in that review). Rows S1 to
-S11 were found in simulation while building, and rows 23 to 31 come from the reviews of the drawn core and
+S12 were found in simulation while building, and rows 23 to 31 come from the reviews of the drawn core and
 of the plan for the drawn macro and the pair. Each row names the test or signoff run that now covers it.
 "Open" means the row is still listed in ``signoff/pending`` or as a listed miss of the test suite.
 
@@ -247,8 +247,8 @@ Found in simulation
        GHz a feedthrough F moves a channel's mid-hold sample by about F over its gain in phase and in
        amplitude, so a difference between the channels' feedthrough shows as skew and gain ratio.
      - costs the pair's image margin at 105 C
-     - Open. The draw of the present netlist reads -44.70 to -47.01 dBc at -40 and 105 C, and -31.54 to
-       -41.89 dB of feedthrough at 105 C on the two samples' channels (signoff run of
+     - Open. The draw of the present netlist reads -42.45 to -47.54 dBc at -40 and 105 C, and -30.03 to
+       -37.86 dB of feedthrough at 105 C on the two samples' channels (signoff run of
        ``signoff/aegsampler_pair.toml``). The null's drift with temperature belongs to the single
        macro's cells, whose rows judge feedthrough with mismatch at 27 C and at slow, -40 C only.
      - row image_temperature; ``signoff/pending``
@@ -260,6 +260,18 @@ Found in simulation
      - The two channels are one circuit, so a channel whose own delay leaves windows that are not holds
        takes the other channel's delay, and the trim prints a note; both failing is a failure.
      - tests/test_interleave.py
+   * - S12
+     - The pair's skew spread from mismatch is larger than the plan's: the five mismatch samples at
+       typical read 0.38, 0.85, -0.19, -0.37 and -1.05 ps of skew at the zero codes, near 0.7 ps at one
+       sigma. With a 20 uA step the skew code moved the spacing by about 0.077 ps a step, about 1.2 ps
+       either way, and sample 5 needed the top code, 11111, with two gain codes helping.
+     - costs yield margin of the image rows
+     - A 30 uA step, about 0.096 ps at the clock lines at typical and 1.36 to 1.74 ps either way at the
+       three corners (block_skew_trim). Sample 5 then takes 11010, five codes short of the top. The
+       coarser step costs image: the five samples read -46.75 to -65.21 dBc against -50.06 to -68.51,
+       and the samples at -40 and 105 C -42.45 against -44.70 dBc at worst (signoff runs of
+       ``signoff/aegsampler_pair.toml``).
+     - rows image_mismatch and image_temperature, with the codes printed by each run
 
 Drawn core
 ----------
@@ -341,8 +353,8 @@ netlists, the model cards and Magic's extraction tables (rows 27 to 31).
      - A gain trim a channel (``spice/gain_trim.sp``) on the inverter's own tail line, 15 steps of
        about 0.45 % (0.039 dB of gain ratio a step of the two codes' difference), larger than the
        planned 0.3 % because one mismatch sample put the channels 4.9 % apart at the zero codes. The
-       five mismatch samples read -24.05 to -38.07 dBc of image before the skew and gain trims and
-       -50.06 to -68.51 dBc after, with at most 0.04 dB of gain ratio left (signoff run of
+       five mismatch samples read -23.81 to -37.21 dBc of image before the skew and gain trims and
+       -46.75 to -65.21 dBc after, with at most 0.022 dB of gain ratio left (signoff run of
        ``signoff/aegsampler_pair.toml``, reused cells extracted, new cells schematic).
      - rows image, image_mismatch and image_temperature, with image_untrimmed and gain_ratio printed
        (pair_trimmed bench)
@@ -351,7 +363,7 @@ netlists, the model cards and Magic's extraction tables (rows 27 to 31).
      - blocks lv_max
      - ``spice/skew_trim.sp`` reaches each load of the limiting pair through an hv nMOS cascode whose
        gate is on vbn, both always connected, and its lv sinks and switches sit below. The pair's
-       stress bench, power-up from 0 V included, with every trim bit on, reads lv_max of 1.40 V at
+       stress bench, power-up from 0 V included, with every trim bit on, reads lv_max of 1.399 V at
        worst, at fast, 2.75 V, -40 C, on a Cclk switch (signoff run).
      - row lv_max on the pair's stress bench at 2.75 V, -40 and 105 C, every corner
    * - 29
@@ -377,7 +389,7 @@ netlists, the model cards and Magic's extraction tables (rows 27 to 31).
      - costs CPU
      - The search reads the zero codes, the skew end code alone and the gain end codes alone, solves
        both codes together from the 2 x 2 slopes, then steps to a neighbour while the image falls, six
-       records at most. Every run of the signoff run took 4 records. A typical run took 10.1 minutes of
-       CPU with its 16-code Cclk session, the other full runs 10.3 to 12.3 minutes (cpu_s of each
-       pair_trimmed log, signoff run).
+       records at most. The runs of the signoff run took 4 records, the slow one 5. A typical run took
+       9.4 minutes of CPU with its 16-code Cclk session, the other full runs 9.3 to 12.1 minutes (cpu_s
+       of each pair_trimmed log, signoff run).
      - the pair_trimmed CPU time of each run, printed in its log; doc/failures.md

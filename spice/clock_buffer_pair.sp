@@ -10,14 +10,14 @@ xccm cm gnd cap_cmim w=20u l=20u
 
 * limiting pair, ap is high while clkp > clkn
 * 70 ohm loads at 3.5 mA as in the single buffer
-* the shared resistor is 7.5 ohm, half the single buffer's, because the skew trim's 0.64 mA
-* at code 10000 also flows through it and drops 22 mV in each load; the high level then
-* stays 0.05 V below vcc
+* the shared resistor is about 3.5 ohm, a quarter of the single buffer's, because the skew
+* trim's 0.96 mA at code 10000 also flows through it and drops 34 mV in each load; the high
+* level then stays 0.05 V below vcc
 xq1 an clkp te gnd npn13G2 Nx=3
 xq2 ap clkn te gnd npn13G2 Nx=3
 xrlp ct ap gnd rppd w=4u l=0.99u b=0
 xrln ct an gnd rppd w=4u l=0.99u b=0
-xrct vcc ct gnd rppd w=24u l=0.6u b=0
+xrct vcc ct gnd rppd w=52u l=0.6u b=0
 
 * pair tail, Nx=3 as in the single buffer, because more capacitance on te skews the duty
 xq5 te vbn t5 gnd npn13G2 Nx=3

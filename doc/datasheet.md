@@ -282,46 +282,46 @@ The rows below come from one `signoff run` of `signoff/aegsampler_pair.toml`, wh
 
 | row | limit | typical | slow | fast | unit | status |
 |---|---|---|---|---|---|---|
-| image | at most -40 | -51.53 | -49.01 | -53.61 | dBc | met |
-| image_mismatch | at most -40 | -50.06 | – | – | dBc | met |
-| image_temperature | at most -40 | -44.7 | – | – | dBc | met |
-| image_untrimmed | printed | -48.2 | -42.46 | -53.61 | dBc | printed |
-| image_mid_scale | at most -40 | -47.83 | – | – | dBc | met |
-| skew | printed | -0.0405 | -0.0482 | 0.0028 | ps | printed |
-| gain_ratio | printed | -0.0158 | 0.032 | -0.0361 | dB | printed |
-| thd | at most -34 | -46.77 | -45.04 | -49.52 | dBc | met |
-| feedthrough_a | at most -30 | -60.91 | -67.62 | -40.68 | dB | met |
-| feedthrough_b | at most -30 | -69.54 | -49.63 | -40.59 | dB | met |
+| image | at most -40 | -53.32 | -54.4 | -53.61 | dBc | met |
+| image_mismatch | at most -40 | -46.75 | – | – | dBc | met |
+| image_temperature | at most -40 | -42.45 | – | – | dBc | met |
+| image_untrimmed | printed | -48.29 | -42.5 | -53.61 | dBc | printed |
+| image_mid_scale | at most -40 | -47.97 | – | – | dBc | met |
+| skew | printed | 0.0316 | 0.0269 | 0.0037 | ps | printed |
+| gain_ratio | printed | -0.0201 | 0.0207 | -0.036 | dB | printed |
+| thd | at most -34 | -46.77 | -45.05 | -49.53 | dBc | met |
+| feedthrough_a | at most -30 | -68.81 | -51.64 | -40.59 | dB | met |
+| feedthrough_b | at most -30 | -71.37 | -49.1 | -40.52 | dB | met |
 | bandwidth_a | at least 20 | 25.51 | 21.57 | 30.17 | GHz | met |
 | bandwidth_b | at least 20 | 25.27 | 21.23 | 30.05 | GHz | met |
 | s11 | at most -10 | -30.97 | -22.33 | -27.01 | dB | met |
-| sample_error_a | at most 0.5 | 0.1222 | 0.1904 | 0.1152 | LSB | met |
-| sample_error_b | at most 0.5 | 0.1154 | 0.1898 | 0.1134 | LSB | met |
-| power | printed | 213.4 | 158.3 | 279.8 | mW | printed |
-| vce | at most 1.6 | 1.57 | 1.582 | 1.559 | V | met |
-| veb_reverse | at most 1.0 | 0.1234 | 0.1215 | 0.1246 | V | met |
-| lv_max | at most 1.65 | 1.376 | 1.382 | 1.4 | V | met |
-| vce_int_min | at least 0.2 | 0.237 | 0.2388 | 0.2426 | V | met |
-| ic_emitter_max | at most 3.5 | 1.362 | 1.256 | 1.477 | mA | met |
-| sfdr | printed | 46.98 | – | – | dB | printed |
-| skew_lsb | printed | 0.05924 | 0.06445 | 0.05841 | ps | printed |
+| sample_error_a | at most 0.5 | 0.131 | 0.1851 | 0.1163 | LSB | met |
+| sample_error_b | at most 0.5 | 0.1241 | 0.1863 | 0.1155 | LSB | met |
+| power | printed | 214.1 | 158.9 | 280.6 | mW | printed |
+| vce | at most 1.6 | 1.571 | 1.582 | 1.559 | V | met |
+| veb_reverse | at most 1.0 | 0.1198 | 0.118 | 0.1208 | V | met |
+| lv_max | at most 1.65 | 1.375 | 1.381 | 1.399 | V | met |
+| vce_int_min | at least 0.2 | 0.2368 | 0.2386 | 0.2314 | V | met |
+| ic_emitter_max | at most 3.5 | 1.36 | 1.255 | 1.475 | mA | met |
+| sfdr | printed | 46.97 | – | – | dB | printed |
+| skew_lsb | printed | 0.09586 | 0.1046 | 0.09415 | ps | printed |
 
 The codes that the pair's trim found in each run, at 27 C and 2.5 V, with the image before the skew and gain trims (skew 10000, gains 1000) and after, at the run's own supply and temperature, the skew and gain ratio left after trim, and the number of records that the search read:
 
 | run | trim_a | trim_b | skew | gain_a | gain_b | untrimmed (dBc) | image (dBc) | skew (ps) | gain ratio (dB) | records |
 |---|---|---|---|---|---|---|---|---|---|---|
-| fast | 0010 | 0010 | 10000 | 1000 | 1000 | -53.61 | -53.61 | 0.0028 | -0.0361 | 4 |
-| slow | 0010 | 0010 | 01111 | 0111 | 1001 | -42.46 | -49.01 | -0.0482 | 0.032 | 4 |
-| typical | 0010 | 0010 | 01111 | 0111 | 1000 | -48.2 | -51.53 | -0.0405 | -0.0158 | 4 |
-| typical sample 1 | 0100 | 0101 | 01010 | 0110 | 1010 | -32.33 | -50.06 | -0.0135 | -0.0076 | 4 |
-| typical sample 2 | 0010 | 0011 | 00101 | 0111 | 1001 | -26.26 | -52.48 | 0.0111 | 0.0059 | 4 |
-| typical sample 3 | 0010 | 0011 | 10011 | 1001 | 0111 | -38.07 | -58.11 | 0.008 | 0.008 | 4 |
-| typical sample 4 | 0011 | 0100 | 10101 | 1000 | 1000 | -32.84 | -68.51 | 0.0184 | 0.0017 | 4 |
-| typical sample 5 | 0111 | 0011 | 11111 | 1010 | 0101 | -24.05 | -50.16 | 0.0026 | -0.0191 | 4 |
-| typical temp -40 sample 1 | 0100 | 0101 | 01010 | 0110 | 1010 | -33.58 | -47.01 | -0.0263 | 0.0381 | 4 |
-| typical temp -40 sample 2 | 0010 | 0011 | 00101 | 0111 | 1001 | -27.21 | -44.7 | -0.0317 | 0.0535 | 4 |
-| typical temp 105 sample 1 | 0100 | 0101 | 01010 | 0110 | 1010 | -30.87 | -46.34 | -0.0162 | -0.0634 | 4 |
-| typical temp 105 sample 2 | 0010 | 0011 | 00101 | 0111 | 1001 | -24.51 | -46.5 | 0.1048 | -0.0565 | 4 |
+| fast | 0010 | 0010 | 10000 | 1000 | 1000 | -53.61 | -53.61 | 0.0037 | -0.036 | 4 |
+| slow | 0010 | 0010 | 10000 | 0111 | 1001 | -42.5 | -54.4 | 0.0269 | 0.0207 | 5 |
+| typical | 0010 | 0010 | 10000 | 0111 | 1000 | -48.29 | -53.32 | 0.0316 | -0.0201 | 4 |
+| typical sample 1 | 0011 | 0110 | 01100 | 0101 | 1011 | -32.09 | -47.38 | -0.0338 | 0.0095 | 4 |
+| typical sample 2 | 0010 | 0011 | 01001 | 0111 | 1001 | -26.02 | -65.21 | 0.04 | 0.0051 | 4 |
+| typical sample 3 | 0010 | 0011 | 10010 | 1001 | 0111 | -37.21 | -63.9 | -0.0041 | 0.0089 | 4 |
+| typical sample 4 | 0011 | 0100 | 10011 | 1000 | 1000 | -32.29 | -52.28 | -0.0281 | 0.0056 | 4 |
+| typical sample 5 | 0111 | 0011 | 11010 | 1010 | 0101 | -23.81 | -46.75 | 0.0305 | -0.0224 | 4 |
+| typical temp -40 sample 1 | 0011 | 0110 | 01100 | 0101 | 1011 | -33.61 | -42.96 | -0.0629 | 0.0666 | 4 |
+| typical temp -40 sample 2 | 0010 | 0011 | 01001 | 0111 | 1001 | -26.97 | -46.29 | -0.0155 | 0.0522 | 4 |
+| typical temp 105 sample 1 | 0011 | 0110 | 01100 | 0101 | 1011 | -30.37 | -47.54 | -0.0099 | -0.056 | 4 |
+| typical temp 105 sample 2 | 0010 | 0011 | 01001 | 0111 | 1001 | -24.3 | -42.45 | 0.1574 | -0.0596 | 4 |
 
 ![pair samples](plots/pair_samples.png)
 

@@ -55,13 +55,25 @@ refused as not holds (slope ratio 0.55 against 0.5), so the run failed. Fix: a c
 fails takes the other channel's delay, with a note in the trim's log, because both channels are one
 circuit; measure.analyse takes a given delay for it.
 
+## Skew trim range against the mismatch spread
+
+With a 20 uA step (about 0.06 ps at the clock lines, 0.077 ps in the trim's records) the skew code
+reached about 1.2 ps either way. The five mismatch samples at typical read 0.38, 0.85, -0.19, -0.37 and
+-1.05 ps of skew at the zero codes, and sample 5 took the top code, 11111 (signoff run). Fix: a 30 uA step
+(three of the reference's fingers), 72 um cascodes for the 0.93 mA at 11111, and the clock buffer's shared
+load resistor cut to about 3.5 ohm, so that the limiting pair's high level stays 0.05 V below vcc with the
+trim's 0.96 mA at 10000. The block bench reads 0.094 to 0.105 ps a step and 1.36 to 1.74 ps either way
+over the three corners, and sample 5 takes 11010. The coarser step leaves more skew after trim: the image
+of the five samples reads -46.75 to -65.21 dBc against -50.06 to -68.51 dBc with the 20 uA step, and the
+samples at -40 and 105 C read -42.45 dBc at worst against -44.70 dBc.
+
 ## Image at slow, 2.25 V, 105 C
 
-`make pair-grid` read the pair's image at -39.2 dBc at the slow process, 2.25 V, 105 C with the codes
-found at 27 C and 2.5 V, against -40 dBc, with no mismatch. The skew stayed at -0.018 ps, and the
-channels' gain ratio read -0.189 dB there against 0.032 dB at 2.25 V, -40 C. The other seven grid
-points read -44.11 to -74.4 dBc (doc/pair_grid.md). Not fixed: no row judges the grid, and the miss is
-listed in signoff/pending.
+`make pair-grid` read the pair's image at -38.49 dBc at the slow process, 2.25 V, 105 C with the codes
+found at 27 C and 2.5 V, against -40 dBc, with no mismatch. The skew read 0.071 ps there, and the
+channels' gain ratio -0.194 dB against 0.021 dB at 2.25 V, -40 C. The other seven grid points read -44.08
+to -76.43 dBc (doc/pair_grid.md). Not fixed: no row judges the grid, and the miss is listed in
+signoff/pending.
 
 ## Pair trim over its CPU budget
 
@@ -691,6 +703,18 @@ slow 2.75 V -40 C, read over six periods from the levels.dat of `make levels` (c
 runs without an input, so the effect of the input peaks named above was not measured again.
 
 ## CPU time
+
+With the interleaved pair added, `.ci/run` on a clean clone with an empty HOME took 35 min 16 s of wall
+time and 240 min 6 s of user CPU (3 min 14 s system) on 8 cores, from the shell's `time`, and ended with
+exit 0, every configuration at SIGNOFF PASS, 360 tests passed with the 16 listed misses, and the datasheet
+byte-identical. The three long configurations ran side by side: `signoff/aegsampler.toml` in 31 min 1 s
+of wall time (5515 s user CPU), `signoff/aegsampler_pair.toml` in 30 min 48 s (7231 s user, 120 min), and
+`signoff/macro.toml` in 14 min 6 s (1084 s user), then the seven blocks' own in 45 to 87 s each, from the
+Makefile's `/usr/bin/time`. That is over the 30-minute aim and under 45 minutes. Alone on the 8 cores,
+`signoff run signoff/aegsampler_pair.toml` took 17 min 56 s of wall time and 123 min of user CPU, of which
+the twelve pair_trimmed runs took most: 10.1 minutes for the typical run, 10.3 to 12.3 minutes for the
+other full runs, and 3.2 to 3.7 minutes for the four temperature runs, whose trims come from their
+samples' sessions (cpu_s of each log).
 
 With the drawn macro's own configuration added, `.ci/run` on a clean clone with an empty HOME took 35 min
 36 s of wall time and 189 min 39 s of user CPU on 8 cores, from the shell's `time`, and ended with exit 0,
