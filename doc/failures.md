@@ -704,17 +704,18 @@ runs without an input, so the effect of the input peaks named above was not meas
 
 ## CPU time
 
-With the interleaved pair added, `.ci/run` on a clean clone with an empty HOME took 35 min 16 s of wall
-time and 240 min 6 s of user CPU (3 min 14 s system) on 8 cores, from the shell's `time`, and ended with
-exit 0, every configuration at SIGNOFF PASS, 360 tests passed with the 16 listed misses, and the datasheet
-byte-identical. The three long configurations ran side by side: `signoff/aegsampler.toml` in 31 min 1 s
-of wall time (5515 s user CPU), `signoff/aegsampler_pair.toml` in 30 min 48 s (7231 s user, 120 min), and
-`signoff/macro.toml` in 14 min 6 s (1084 s user), then the seven blocks' own in 45 to 87 s each, from the
-Makefile's `/usr/bin/time`. That is over the 30-minute aim and under 45 minutes. Alone on the 8 cores,
-`signoff run signoff/aegsampler_pair.toml` took 17 min 56 s of wall time and 123 min of user CPU, of which
-the twelve pair_trimmed runs took most: 10.1 minutes for the typical run, 10.3 to 12.3 minutes for the
-other full runs, and 3.2 to 3.7 minutes for the four temperature runs, whose trims come from their
-samples' sessions (cpu_s of each log).
+With the interleaved pair added, `.ci/run` on a clean clone with an empty HOME took 36 min 20 s of wall
+time and 243 min 29 s of user CPU (3 min 13 s system) on 8 cores, from the shell's `time`, and ended with
+every configuration at SIGNOFF PASS, 360 tests passed with the 16 listed misses, and the datasheet
+byte-identical. The three long configurations ran side by side: `signoff/aegsampler.toml` in 31 min 35 s
+of wall time (5572 s user CPU), `signoff/aegsampler_pair.toml` in 31 min 12 s (7276 s user, 121 min), and
+`signoff/macro.toml` in 14 min 44 s (1107 s user), then the seven blocks' own in 52 to 104 s each, from
+the Makefile's `/usr/bin/time`. That is over the 30-minute aim and under 45 minutes. The run before the
+skew trim's 30 uA step took 35 min 16 s and 240 min 6 s. Alone on the 8 cores, `signoff run
+signoff/aegsampler_pair.toml` took 16 min 1 s of wall time and 112 min of user CPU, most of it in the
+twelve pair_trimmed runs: 9.4 minutes for the typical run, 9.3 to 12.1 minutes for the other full runs,
+and 3.0 to 3.4 minutes for the four temperature runs, whose trims come from their samples' sessions
+(cpu_s of each log).
 
 With the drawn macro's own configuration added, `.ci/run` on a clean clone with an empty HOME took 35 min
 36 s of wall time and 189 min 39 s of user CPU on 8 cores, from the shell's `time`, and ended with exit 0,
