@@ -33,7 +33,7 @@ def channel(t, clock, out, inp, period, frequency, holds, name, delay=None):
 
     result = measure.analyse(t, clock, out, inp, period, frequency, holds=holds, thd=False, delay=delay)
     if delay is None:
-        delay = measure.output_delay(t, out, clock, period)
+        delay = result["delay_ps"] * 1e-12
     windows = measure.hold_windows(t, clock, period, delay)[-holds:]
     result["instants"] = windows[:, 0] - delay
     result["middle"] = measure.read_at(t, out, windows, measure.READ_MID)

@@ -21,7 +21,7 @@ PAIR_HOLDS = 64
 IMAGE_STEP = "1p"
 SETTLE_PERIODS = 4
 MOST_RECORDS = 6
-# 12 holds a code rather than the single macro's 16 keep a typical run near 12 CPU minutes
+# 12 holds a code rather than the single macro's 16 keep a typical run under 12 CPU minutes
 CCLK_HOLDS = 12
 SKEW_ZERO, SKEW_END, SKEW_TOP = 16, 31, 31
 GAIN_ZERO, GAIN_TOP = 8, 15

@@ -58,31 +58,17 @@ module pair_tb;
         .vout(vout_b)
     );
 
-    task automatic refuse(input string message);
-        $display("FAIL: %s", message);
-        $fatal(1, "%s", message);
-    endtask
-
-    `include "plusargs.svh"
+    `include "bench_settings.svh"
 
     // run settings
     initial begin
-        read_whole("samples", 1, samples);
-        read_whole("cycles", 1, cycles);
-        read_whole("settle", 0, settle);
-        read_real("amplitude", amplitude);
+        read_record_settings();
         read_real("skew", skew);
         read_real("gain_ratio", gain_ratio);
         if (!(skew > -PERIOD / 4.0 && skew < PERIOD / 4.0))
             refuse($sformatf("+skew=%g s is not within a quarter period of zero", skew));
         if (!(gain_ratio > 0.0))
             refuse($sformatf("+gain_ratio=%g is not positive", gain_ratio));
-        if (!$value$plusargs("out=%s", path))
-            refuse("+out=PATH is required");
-        file = $fopen(path, "w");
-        if (file == 0)
-            refuse({"cannot open ", path});
-        frequency = 1.0 * cycles / samples / PERIOD;
     end
 
     // channel a's clock, track first
@@ -105,16 +91,8 @@ module pair_tb;
         end
     end
 
-    // the blocks below wait with #0 so that the run settings are read before their first use
-    initial begin
-        #0;
-        forever begin
-            vin = amplitude * $sin(2.0 * PI * frequency * $realtime / SECOND);
-            #(STEP * SECOND);
-        end
-    end
-
-    // each channel is read in the middle of its own nominal hold, a then b
+    // each channel is read in the middle of its own nominal hold, a then b; #0 lets the run
+    // settings be read first
     initial begin
         #0;
         #((settle + 0.75) * PERIOD * SECOND);

@@ -38,26 +38,10 @@ module samples_tb;
         .vout(vout)
     );
 
-    task automatic refuse(input string message);
-        $display("FAIL: %s", message);
-        $fatal(1, "%s", message);
-    endtask
-
-    `include "plusargs.svh"
+    `include "bench_settings.svh"
 
     // run settings
-    initial begin
-        read_whole("samples", 1, samples);
-        read_whole("cycles", 1, cycles);
-        read_real("amplitude", amplitude);
-        read_whole("settle", 0, settle);
-        if (!$value$plusargs("out=%s", path))
-            refuse("+out=PATH is required");
-        file = $fopen(path, "w");
-        if (file == 0)
-            refuse({"cannot open ", path});
-        frequency = 1.0 * cycles / samples / PERIOD;
-    end
+    initial read_record_settings();
 
     // clock, track first
     initial begin
@@ -65,16 +49,8 @@ module samples_tb;
         forever #(PERIOD * SECOND / 2.0) clk = ~clk;
     end
 
-    // both blocks below wait with #0 so that the run settings are read before their first use
-    initial begin
-        #0;
-        forever begin
-            vin = amplitude * $sin(2.0 * PI * frequency * $realtime / SECOND);
-            #(STEP * SECOND);
-        end
-    end
-
-    // $fstrobe reads vout once every update of the instant is done
+    // $fstrobe reads vout once every update of the instant is done; #0 lets the run
+    // settings be read first
     initial begin
         #0;
         #((settle + 0.75) * PERIOD * SECOND);

@@ -153,7 +153,7 @@ def test_startup_fails_on_a_model_that_does_not_compile(tmp_path):
 # runner failures
 
 @pytest.mark.parametrize("old, new, message", [
-    ("$fopen(path,", '$fopen("elsewhere.txt",', "no samples written"),
+    ('$fstrobe(file, "%.15e", vout);', '$display("%.15e", vout);', "0 samples, expected 64"),
     ("repeat (samples)", "repeat (samples - 1)", "63 samples, expected 64"),
 ])
 def test_runner_refuses_a_missing_or_short_record(tmp_path, monkeypatch, old, new, message):
@@ -176,6 +176,8 @@ def test_runner_refuses_to_run_without_icarus(tmp_path, monkeypatch):
 
 def test_reader_refuses_garbled_files(tmp_path):
     path = tmp_path / "samples.txt"
+    with pytest.raises(MeasurementError, match="no samples written"):
+        icarus.read_samples(path, 3)
     path.write_text("1.0\nnan\n2.0\n")
     with pytest.raises(MeasurementError, match="not finite"):
         icarus.read_samples(path, 3)

@@ -151,7 +151,7 @@ def test_runner_refuses_bad_settings(tmp_path, change, message):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("$fopen(path,", '$fopen("elsewhere.txt",', "no samples written"),
+    ('$fstrobe(file, "%.15e", vout_a);', '$display("%.15e", vout_a);', "4 samples, expected 8"),
     ("repeat (samples)", "repeat (samples - 1)", "6 samples, expected 8"),
     ('$fstrobe(file, "%.15e", scaled_b);', "", "4 samples, expected 8"),
     ('"%.15e", scaled_b', '"%.15e volt", scaled_b', "not a number"),
