@@ -711,7 +711,9 @@ byte-identical. The three long configurations ran side by side: `signoff/aegsamp
 of wall time (5572 s user CPU), `signoff/aegsampler_pair.toml` in 31 min 12 s (7276 s user, 121 min), and
 `signoff/macro.toml` in 14 min 44 s (1107 s user), then the seven blocks' own in 52 to 104 s each, from
 the Makefile's `/usr/bin/time`. That is over the 30-minute aim and under 45 minutes. The run before the
-skew trim's 30 uA step took 35 min 16 s and 240 min 6 s. Alone on the 8 cores, `signoff run
+skew trim's 30 uA step took 35 min 16 s and 240 min 6 s, and the run after the model benches' shared
+include, with no change of behaviour, 39 min 46 s and 259 min 37 s (the pair's configuration 34 min 15 s and
+7757 s user). Alone on the 8 cores, `signoff run
 signoff/aegsampler_pair.toml` took 16 min 1 s of wall time and 112 min of user CPU, most of it in the
 twelve pair_trimmed runs: 9.4 minutes for the typical run, 9.3 to 12.1 minutes for the other full runs,
 and 3.0 to 3.4 minutes for the four temperature runs, whose trims come from their samples' sessions
