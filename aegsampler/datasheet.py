@@ -817,6 +817,13 @@ def conditions_section(sheet):
                    rows)
     lines += [
         "", "### Power-up", "",
+        "vcc must take at least 1 us to rise from 0 V to its final value, and at least as long to fall. "
+        "A faster ramp overstresses the mirror bank's Widlar cascode (Vce) and the Cclk bank's switches "
+        "(lv terminal voltage) while the bias comes up: iref alone charges its pin and the gates of the "
+        "hv cascodes that it drives, so vbn and vbp come up late, the cascode's collector follows vcc "
+        "while its emitter is still near 0 V, and the Cclk leakers are still off. The stress rows are "
+        "measured on a rise from 0 V over 1 us with every signal still and iref switched on as vcc "
+        "passes 1.5 V; no signoff bench runs the fall.", "",
         "iref must be at its full value whenever vcc is above 1.5 V, on the rising and on the falling "
         "ramp, because the mirror bank biases every tail and the hold cascodes from it. The trim pins "
         "are driven from vddl and may come up with it. The clock and the input may start together with "

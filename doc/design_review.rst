@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reading and arithmetic against the kit's VBIC model cards and
 the SG13G2 process specification (rows 1 to 11). The first transistor-level cut was then read and run
 block by block, and its planned repair read again (rows 12 to 22, numbered as in that review). Rows S1 to
-S12 were found in simulation while building, and rows 23 to 31 come from the reviews of the drawn core and
-of the plan for the drawn macro and the pair. Each row names the test or signoff run that now covers it.
+S12 were found in simulation while building, S13 in a review of the power-up conditions, and rows 23 to
+31 come from the reviews of the drawn core and of the plan for the drawn macro and the pair. Each row names the test or signoff run that now covers it.
 "Open" means the row is still listed in ``signoff/pending`` or as a listed miss of the test suite.
 
 Plan
@@ -272,6 +272,12 @@ Found in simulation
        and the samples at -40 and 105 C -42.45 against -44.70 dBc at worst (signoff runs of
        ``signoff/aegsampler_pair.toml``).
      - rows image_mismatch and image_temperature, with the codes printed by each run
+   * - S13
+     - Ramps faster than 1 us overstress the mirror bank's cascode (Vce) and Cclk switches (lv_max)
+       before the bias is up.
+     - blocks power-up
+     - Pins require 1 us or longer, rising and falling.
+     - rows vce, lv_max (1 us rise; fall not run)
 
 Drawn core
 ----------

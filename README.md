@@ -76,7 +76,7 @@ met and every part that is not built yet, with its reason. The project adds rows
 
 | row | bench | limit | what it guards |
 |---|---|---|---|
-| lv_max | stress | at most 1.65 V | no lv nMOS terminal pair above the VGS limit of the SG13G2 process specification, section 2.1, power-up included |
+| lv_max | stress | at most 1.65 V | no lv nMOS terminal pair above the VGS limit of the SG13G2 process specification, section 2.1, power-up from 0 V over 1 us included |
 | vce_int_min | stress | at least 0.2 V | no npn13G2 saturates while it conducts: pin Vce less Ic (rcx + rci) of its model card, at vdd 2.25 and 2.75 by -40 and 105 C |
 | ic_emitter_max | stress | at most 3.5 mA | period-mean collector current per emitter, NPN13G2_ICMAX of the process specification, bipolar parameters |
 | thd_grid, feedthrough_grid | trimmed | -34 dBc, -30 dB | the trim code found at 27 C and 2.5 V holds at both supply and both temperature ends, slow and fast processes |
@@ -234,7 +234,7 @@ follower_inverter, sef, cclk_bank and driver, all unchanged, and four new cells:
 
 | pin | direction | level |
 |---|---|---|
-| vcc, gnd | supply | 2.25 to 2.75 V |
+| vcc, gnd | supply | 2.25 to 2.75 V; vcc takes at least 1 us to rise from 0 V to its value and at least as long to fall, because a faster ramp overstresses the mirror bank's cascode and the Cclk switches while the bias comes up |
 | inp, inn | analog in | as the single macro, one 50 ohm termination a side by the one TIA |
 | clkp, clkn | clock in | as the single macro; channel a holds while clkp < clkn, channel b while clkp > clkn |
 | outp_a, outn_a, outp_b, outn_b | analog out | each pair as the single macro's output, into its own 50 ohm load plus 50 fF |
@@ -478,7 +478,7 @@ extracted macro, signoff run of `signoff/macro.toml`).
 
 | pin | direction | level |
 |---|---|---|
-| vcc, gnd | supply | 2.25 to 2.75 V |
+| vcc, gnd | supply | 2.25 to 2.75 V; vcc takes at least 1 us to rise from 0 V to its value and at least as long to fall, because a faster ramp overstresses the mirror bank's cascode and the Cclk switches while the bias comes up |
 | inp, inn | analog in | 200 mVpp differential, common mode set on chip (vcc - 0.4 V); the source AC-couples |
 | clkp, clkn | clock in | 20 GHz differential sine, 400 mVpp at the pins, terminated 2 x 50 ohm to 0.8 vcc; track while clkp > clkn |
 | outp, outn | analog out | 200 mVpp differential, open collectors into 50 ohm to vcc plus 50 fF |

@@ -23,7 +23,7 @@ at transistor level and has no layout yet (see Interleaved pair below).
 
 | pin | direction | level |
 |---|---|---|
-| vcc, gnd | supply | 2.25 to 2.75 V |
+| vcc, gnd | supply | 2.25 to 2.75 V; vcc takes at least 1 us to rise from 0 V to its value and at least as long to fall, because a faster ramp overstresses the mirror bank's cascode and the Cclk switches while the bias comes up |
 | inp, inn | analog in | 200 mVpp differential, common mode set on chip (vcc - 0.4 V); the source AC-couples |
 | clkp, clkn | clock in | 20 GHz differential sine, 400 mVpp at the pins, terminated 2 x 50 ohm to 0.8 vcc; track while clkp > clkn |
 | outp, outn | analog out | 200 mVpp differential, open collectors into 50 ohm to vcc plus 50 fF |
@@ -55,6 +55,8 @@ The corners of the specification:
 
 ### Power-up
 
+vcc must take at least 1 us to rise from 0 V to its final value, and at least as long to fall. A faster ramp overstresses the mirror bank's Widlar cascode (Vce) and the Cclk bank's switches (lv terminal voltage) while the bias comes up: iref alone charges its pin and the gates of the hv cascodes that it drives, so vbn and vbp come up late, the cascode's collector follows vcc while its emitter is still near 0 V, and the Cclk leakers are still off. The stress rows are measured on a rise from 0 V over 1 us with every signal still and iref switched on as vcc passes 1.5 V; no signoff bench runs the fall.
+
 iref must be at its full value whenever vcc is above 1.5 V, on the rising and on the falling ramp, because the mirror bank biases every tail and the hold cascodes from it. The trim pins are driven from vddl and may come up with it. The clock and the input may start together with the supply.
 
 ### Trim
@@ -71,10 +73,10 @@ Every row comes from one `signoff run` of `signoff/aegsampler.toml`, which ended
 | thd_mismatch | THD as above for each of 5 fixed-seed mismatch samples, each trimmed on its own | 5 fixed-seed mismatch samples at the typical corner, at its own supply and temperature |
 | bandwidth | track-mode -3 dB bandwidth from the source to the differential output load, clock held in track, extracted core | every corner, at its own supply and at -40, 27 and 105 C |
 | s11 | largest differential S11 from 0.1 to 10 GHz, 100 ohm differential reference, track mode | every corner, at its own supply and at -40, 27 and 105 C |
-| feedthrough | hold-mode feedthrough at 4.0625 GHz, output change over input change across each hold, after trim | every corner, at its own supply and temperature |
+| feedthrough | hold-mode feedthrough at 4.0625 GHz, after trim: the regression of the output's change within each hold on the input's change at the pins over the same instants, which leaves out the held output's own settling | every corner, at its own supply and temperature |
 | feedthrough_mismatch | feedthrough as above for each of 5 fixed-seed mismatch samples, each trimmed on its own | 5 fixed-seed mismatch samples at the typical corner, at its own supply and temperature |
 | feedthrough_untrimmed (stretch) | feedthrough at the mid-scale code 1000, printed beside the trimmed figure | every corner, at its own supply and temperature |
-| vce | largest collector-emitter voltage of any npn13G2 at any instant, power-up included | every corner, at 2.75 V by -40 and 105 C |
+| vce | largest collector-emitter voltage of any npn13G2 at any instant, power-up from 0 V over 1 us included | every corner, at 2.75 V by -40 and 105 C |
 | veb_reverse | largest emitter-base reverse voltage of any npn13G2 at any instant; 1.0 V is the minimum BVEBO of the SG13G2 process specification, section 3.1 | every corner, at 2.75 V by -40 and 105 C |
 | power | average power drawn from the 2.5 V supply, output terminations included, clock and input running | typical corner only, at its own supply and temperature |
 | function_typical | largest error of the held output, read at the start and end of each of 64 holds, against one fitted sine, in 5-bit LSB of that sine; mid-scale code, untrimmed | typical corner only, at its own supply and temperature |
@@ -84,7 +86,7 @@ Every row comes from one `signoff run` of `signoff/aegsampler.toml`, which ended
 | noise (stretch) | input-referred noise at 10 GHz in track mode, an estimate from .noise | every corner, at its own supply and temperature |
 | sfdr (stretch) | SFDR over 1024 coherent model samples | typical corner only, at its own supply and temperature |
 | droop | hold droop of the differential output, fitted by the model bench; 31 mV/ns moves the held value by 1/8 LSB (0.78 mV) over the 25 ps hold, a share of the half-LSB sample-error budget | typical corner only, at its own supply and temperature |
-| lv_max | largest voltage between any two terminals of any sg13_lv nMOS at any instant, power-up included; 1.65 V is the VGS limit of the SG13G2 process specification, section 2.1 | every corner, at 2.75 V by -40 and 105 C |
+| lv_max | largest voltage between any two terminals of any sg13_lv nMOS at any instant, power-up from 0 V over 1 us included; 1.65 V is the VGS limit of the SG13G2 process specification, section 2.1 | every corner, at 2.75 V by -40 and 105 C |
 | thd_grid | THD after trim, the code held from the trim conditions, at each supply and temperature end | slow and fast corners, at 2.25 and 2.75 V by -40 and 105 C |
 | feedthrough_grid | feedthrough after trim, the code held from the trim conditions, at each supply and temperature end | slow and fast corners, at 2.25 and 2.75 V by -40 and 105 C |
 | vce_int_min | least intrinsic Vce (pin Vce less Ic times the model card's rcx + rci for the device's Nx) of any npn13G2 that carries at least 0.1 mA per emitter, clock and input running, after the first two clock periods | every corner, at 2.25 and 2.75 V by -40 and 105 C |
