@@ -5,7 +5,8 @@ The plan was reviewed before design work by reading and arithmetic against the k
 the SG13G2 process specification (rows 1 to 11). The first transistor-level cut was then read and run
 block by block, and its planned repair read again (rows 12 to 22, numbered as in that review). Rows S1 to
 S12 were found in simulation while building, S13 in a review of the power-up conditions, and rows 23 to
-31 come from the reviews of the drawn core and of the plan for the drawn macro and the pair. Each row names the test or signoff run that now covers it.
+31 come from the reviews of the drawn core and of the plan for the drawn macro and the pair. Each row
+names the test or signoff run that now covers it.
 "Open" means the row is still listed in ``signoff/pending`` or as a listed miss of the test suite.
 
 Plan

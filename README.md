@@ -234,7 +234,7 @@ follower_inverter, sef, cclk_bank and driver, all unchanged, and four new cells:
 
 | pin | direction | level |
 |---|---|---|
-| vcc, gnd | supply | 2.25 to 2.75 V; vcc takes at least 1 us to rise from 0 V to its value and at least as long to fall, because a faster ramp overstresses the mirror bank's cascode and the Cclk switches while the bias comes up |
+| vcc, gnd | supply | as the single macro, its ramp times included |
 | inp, inn | analog in | as the single macro, one 50 ohm termination a side by the one TIA |
 | clkp, clkn | clock in | as the single macro; channel a holds while clkp < clkn, channel b while clkp > clkn |
 | outp_a, outn_a, outp_b, outn_b | analog out | each pair as the single macro's output, into its own 50 ohm load plus 50 fF |
