@@ -68,11 +68,13 @@ proc draw_sef {sizes} {
         rect metal2 [expr {$x1 - $hold_span}] [expr {$c1 + 0.6}] [expr {$x1 + $hold_span}] 8
 
         # b from the follower base down to the cascode collector, 4.5 mA of hold current
-        # on 3 um of Metal1 and Metal2
+        # on 3 um of Metal1 and Metal2; the Metal2 stops 0.1 um short of the base, 0.335 um
+        # from the kit cell's emitter Metal2, because both are over 0.39 um wide and run
+        # side by side for 3 um, where M2.e asks 0.24 um
         set top [expr {$row_a + [lindex $npn_base 1]}]
         set bottom [expr {$row_b + $c1}]
         rect metal1 [expr {$x1 - 1.5}] $bottom [expr {$x1 + 1.5}] $top
-        rect metal2 [expr {$x1 - 1.5}] $bottom [expr {$x1 + 1.5}] $top
+        rect metal2 [expr {$x1 - 1.5}] $bottom [expr {$x1 + 1.5}] [expr {$top - 0.1}]
         via1 [expr {$x1 - 1.5}] -4.6 [expr {$x1 + 1.5}] -3.4
         label_port $b metal2 $x1 -2.5
 

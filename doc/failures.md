@@ -448,6 +448,12 @@ configuration now ends SIGNOFF PASS.
   hunk; the patch is regenerated with `diff -u` after such an edit.
 - Magic's hierarchical extraction leaves the capacitance inside kit cells out of the top-level figures;
   wire capacitance is compared on the flat extraction that signoff writes.
+- In sef, the b strap's Metal2 (3 um wide) reached the follower's base, 0.235 um from the kit cell's
+  emitter Metal2 (1.56 um wide) over a 3 um run: under the 0.24 um of M2.e, in sef at (-7, -0.903) and
+  (7, -0.903) and in the macro at (221.497, 89) and (221.497, 103). The kit's KLayout deck checks M2.e as
+  a separation of Metal2 from its own wide part with shielding on, and a wide line's own edge shields the
+  pair, so signoff's drc passed it. The strap's Metal2 stops 0.1 um short of the base, 0.335 um from the
+  emitter Metal2; the Metal1 still reaches the base.
 
 The drawn hold node H carries about 21 fF of wire per side (sef's flat extraction), 12 fF of it inside
 the 40 x 0.5 um damping resistor's own terminals. The drawn hold capacitor went from 78 to 63 fF so that
