@@ -22,9 +22,11 @@ shell PYTHONPATH=$ROOT python3 -m aegsampler.stress stress_saves.cmd
 source stress_saves.cmd
 save $stress_nodes
 
-* trapezoidal through the ramp, as in the single macro's stress bench
+* trapezoidal through the ramp, as in the single macro's stress bench, with a 2 ns largest
+* step, 500 points over the 1 us ramp; with 10 ns, ngspice stalls at typical, -40 C, 2.75 V
+* in the pair bias's cold hold-cascode sink (xqh) as vcc passes 2 V
 option method=trap
-tran 1n 1.3u 0 10n
+tran 1n 1.3u 0 2n
 write powerup.raw
 
 * reset drops the save list, so it is given again

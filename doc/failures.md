@@ -85,6 +85,16 @@ session takes 12 holds a code after 4 settling periods; and the image records ru
 step, which read the image, skew and gain ratio at typical within 0.03 dB, 0.001 ps and 0.0002 dB of
 0.5 ps in 60 % of the CPU.
 
+## Pair stress bench stalled in the supply ramp
+
+With sef's b strap Metal2 shortened (the M2.e entry under Layout traps), sef's extraction changed and
+the pair's stress bench stopped at typical, -40 C, 2.75 V with 'Timestep too small' at 0.729 us of the
+trapezoidal ramp, in the pair bias's hold-cascode sink xqh (Nx = 2, cold, near saturation as vcc passes
+2 V). The waveforms up to that point are smooth; the same deck ran through with a largest step of 2, 4,
+5 or 8 ns, and at 10 ns it ran through with itl4 at 50 but stalled with itl4 at 20 or 100, so the stall
+hangs on where the steps fall. The ramp now runs with a 2 ns largest step (`signoff sim
+signoff/aegsampler_pair.toml pair_stress --corner typical`: all four points measured, every row met).
+
 ## Top layout: risers on the wrong net
 
 The first LVS of the drawn top (`signoff run signoff/macro.toml --only drc,lvs`) found H on the switch
