@@ -235,9 +235,9 @@ Found in simulation
      - One mismatch sample at the slow process starts to move its output about 5 ps before each
        acquisition. The clock-to-output delay then reads 2.5 ps against 8.7 ps, the reads at 50 % to
        80 % of each window fall into the next acquisition, and the trim of that sample reads -15 to
-       -22 dB at every code and takes 1111.
+       -20 dB at every code and takes 1111.
      - hides a sample's trim
-     - Open. The same sample reads -41.6 dB at its corner with that code, and -30.98 dB with the wire
+     - Open. The same sample reads -41.6 dB at its corner with that code, and -31.46 dB with the wire
        loads of the drawn top (extracted blocks, signoff run), close to the -30 dB row. The delay taken
        from the acquisition's own edge would change every figure and is not built yet.
      - row feedthrough_mismatch_slow; doc/failures.md
@@ -248,8 +248,8 @@ Found in simulation
        GHz a feedthrough F moves a channel's mid-hold sample by about F over its gain in phase and in
        amplitude, so a difference between the channels' feedthrough shows as skew and gain ratio.
      - costs the pair's image margin at 105 C
-     - Open. The draw of the present netlist reads -42.45 to -47.54 dBc at -40 and 105 C, and -30.03 to
-       -37.86 dB of feedthrough at 105 C on the two samples' channels (signoff run of
+     - Open. The draw of the present netlist reads -42.68 to -46.71 dBc at -40 and 105 C, and -30.35 to
+       -38.56 dB of feedthrough at 105 C on the two samples' channels (signoff run of
        ``signoff/aegsampler_pair.toml``). The null's drift with temperature belongs to the single
        macro's cells, whose rows judge feedthrough with mismatch at 27 C and at slow, -40 C only.
      - row image_temperature; ``signoff/pending``
@@ -270,8 +270,9 @@ Found in simulation
      - A 30 uA step, about 0.096 ps at the clock lines at typical and 1.36 to 1.74 ps either way at the
        three corners (block_skew_trim). Sample 5 then takes 11010, five codes short of the top. The
        coarser step costs image: the five samples read -46.75 to -65.21 dBc against -50.06 to -68.51,
-       and the samples at -40 and 105 C -42.45 against -44.70 dBc at worst (signoff runs of
-       ``signoff/aegsampler_pair.toml``).
+       and the samples at -40 and 105 C -42.45 against -44.70 dBc at worst (the two signoff runs of
+       ``signoff/aegsampler_pair.toml`` that compared the steps, before sef's b strap Metal2 was
+       shortened; the present run reads -46.77 to -63.33 and -42.68 dBc at 30 uA).
      - rows image_mismatch and image_temperature, with the codes printed by each run
    * - S13
      - Ramps faster than 1 us overstress the mirror bank's cascode (Vce) and Cclk switches (lv_max)
@@ -321,8 +322,8 @@ draw). Rows 23 to 26 are its findings.
      - Not recovered. Half of the driver's tail current now comes from the near-PTAT line, but with every
        block extracted the drains still fall to 0.10 V late in track and sit at 0.24 V in hold at that
        corner, where every row is met. The drawn macro's slow rows run once more with vcc lowered by
-       both computed drops, at 2.241 V, and are met there: feedthrough -50.12 dB, THD -45.23 dBc,
-       sample error 0.182 LSB, bandwidth 26.38 GHz (extracted macro, signoff run of
+       both computed drops, at 2.241 V, and are met there: feedthrough -52.64 dB, THD -45.24 dBc,
+       sample error 0.181 LSB, bandwidth 26.39 GHz (extracted macro, signoff run of
        ``signoff/macro.toml``).
      - the levels table (driver emitters, least and mean, at slow, 2.25 V, -40 C); the rows ending in
        _dropped of ``signoff/macro.toml``
@@ -332,7 +333,7 @@ draw). Rows 23 to 26 are its findings.
      - costs yield margin
      - The fixed part of the Cclk bank is larger (2.07 um against 1.68 um). With every block extracted the
        nominal code is 0011 and ten samples of two draws trim to 0001 to 1010 (doc/failures.md). With the
-       wire loads of the drawn top the ten trim to 0010 to 1011 (signoff run and ``make second-draw``).
+       wire loads of the drawn top the ten trim to 0001 to 1011 (signoff run and ``make second-draw``).
        Mismatch still moves the null up by as much as eight codes, so the range above the nominal code is
        kept larger than the range below it.
      - rows feedthrough_mismatch, feedthrough_mismatch_slow; the trim codes over ten samples in the
@@ -360,8 +361,8 @@ netlists, the model cards and Magic's extraction tables (rows 27 to 31).
      - A gain trim a channel (``spice/gain_trim.sp``) on the inverter's own tail line, 15 steps of
        about 0.45 % (0.039 dB of gain ratio a step of the two codes' difference), larger than the
        planned 0.3 % because one mismatch sample put the channels 4.9 % apart at the zero codes. The
-       five mismatch samples read -23.81 to -37.21 dBc of image before the skew and gain trims and
-       -46.75 to -65.21 dBc after, with at most 0.022 dB of gain ratio left (signoff run of
+       five mismatch samples read -23.81 to -37.15 dBc of image before the skew and gain trims and
+       -46.77 to -63.33 dBc after, with at most 0.023 dB of gain ratio left (signoff run of
        ``signoff/aegsampler_pair.toml``, reused cells extracted, new cells schematic).
      - rows image, image_mismatch and image_temperature, with image_untrimmed and gain_ratio printed
        (pair_trimmed bench)

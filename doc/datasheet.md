@@ -101,62 +101,62 @@ Min and max are taken over every corner, supply, temperature and mismatch sample
 | row | limit | min | typ | max | unit | worst at | status |
 |---|---|---|---|---|---|---|---|
 | thd | at most -34 | -50.23 | -47.3 | -45.23 | dBc | slow, 2.25 V, -40 C | met |
-| thd_mismatch | at most -34 | -48.17 | – | -46.17 | dBc | typical, 2.5 V, 27 C, sample 5 | met |
-| bandwidth | at least 20 | 24.15 | 30.73 | 39.07 | GHz | slow, 2.25 V, 105 C | met |
+| thd_mismatch | at most -34 | -48.18 | – | -46.13 | dBc | typical, 2.5 V, 27 C, sample 5 | met |
+| bandwidth | at least 20 | 24.16 | 30.74 | 39.09 | GHz | slow, 2.25 V, 105 C | met |
 | s11 | at most -10 | -38.72 | -37.7 | -23.61 | dB | slow, 2.25 V, 105 C | met |
-| feedthrough | at most -30 | -73.45 | -73.45 | -43.48 | dB | fast, 2.75 V, 105 C | met |
-| feedthrough_mismatch | at most -30 | -67.08 | – | -53.07 | dB | typical, 2.5 V, 27 C, sample 2 | met |
-| feedthrough_untrimmed | printed | -39.8 | -33.9 | -31.3 | dB | – | printed (stretch) |
+| feedthrough | at most -30 | -58.46 | -58.46 | -45.18 | dB | fast, 2.75 V, 105 C | met |
+| feedthrough_mismatch | at most -30 | -66.17 | – | -53.05 | dB | typical, 2.5 V, 27 C, sample 5 | met |
+| feedthrough_untrimmed | printed | -38.84 | -33.49 | -31.05 | dB | – | printed (stretch) |
 | vce | at most 1.6 | 1.456 | – | 1.541 | V | slow, 2.75 V, -40 C | met |
 | veb_reverse | at most 1.0 | 0.0414 | – | 0.0919 | V | fast, 2.75 V, -40 C | met |
 | power | at most 200 | 121.6 | 121.6 | 121.6 | mW | typical, 2.5 V, 27 C | met |
-| function_typical | at most 0.5 | 0.1086 | 0.1086 | 0.1086 | LSB | typical, 2.5 V, 27 C | met |
-| function | at most 0.5 | 0.1086 | 0.1086 | 0.1892 | LSB | slow, 2.25 V, -40 C | met |
-| tia_stability | at least 45 | 91.34 | 92.43 | 94.24 | deg | fast, 2.75 V, 27 C | met |
+| function_typical | at most 0.5 | 0.1099 | 0.1099 | 0.1099 | LSB | typical, 2.5 V, 27 C | met |
+| function | at most 0.5 | 0.1094 | 0.1099 | 0.1885 | LSB | slow, 2.25 V, -40 C | met |
+| tia_stability | at least 45 | 91.33 | 92.42 | 94.23 | deg | fast, 2.75 V, 27 C | met |
 | model_thd | at most 2 | -0.2 | -0.2 | -0.2 | dB | typical, 2.5 V, 27 C | met |
 | noise | at most 8 | 3.844 | 3.987 | 4.102 | nV/rtHz | fast, 2.75 V, 105 C | met (stretch) |
 | sfdr | at least 38 | 47.49 | 47.49 | 47.49 | dB | typical, 2.5 V, 27 C | met (stretch) |
-| droop | -31 to 31 | -11.63 | -11.63 | -11.63 | mV/ns | typical, 2.5 V, 27 C | met |
+| droop | -31 to 31 | -11.56 | -11.56 | -11.56 | mV/ns | typical, 2.5 V, 27 C | met |
 | lv_max | at most 1.65 | 1.284 | – | 1.393 | V | slow, 2.75 V, -40 C | met |
 | thd_grid | at most -34 | -50.23 | – | -44.49 | dBc | fast, 2.25 V, -40 C | met |
-| feedthrough_grid | at most -30 | -77.23 | – | -38.15 | dB | slow, 2.75 V, 105 C | met |
-| vce_int_min | at least 0.2 | 0.2042 | – | 0.3894 | V | slow, 2.75 V, 105 C | met |
+| feedthrough_grid | at most -30 | -61 | – | -38.73 | dB | slow, 2.75 V, 105 C | met |
+| vce_int_min | at least 0.2 | 0.2041 | – | 0.3894 | V | slow, 2.75 V, 105 C | met |
 | ic_emitter_max | at most 3.5 | 1.092 | – | 1.48 | mA | fast, 2.75 V, 105 C | met |
-| gain | -0.6 to 2.9 | 0.505 | 1.13 | 2.146 | dB | fast, 2.75 V, 105 C | met |
-| gain_grid | -0.6 to 2.9 | -0.384 | – | 2.654 | dB | slow, 2.75 V, 105 C | met |
-| feedthrough_mismatch_slow | at most -30 | -58.64 | – | -30.98 | dB | slow, 2.25 V, -40 C, sample 4 | met |
-| sample_error_mismatch_slow | at most 0.5 | 0.203 | – | 0.29 | LSB | slow, 2.25 V, -40 C, sample 2 | met |
+| gain | -0.6 to 2.9 | 0.503 | 1.129 | 2.146 | dB | fast, 2.75 V, 105 C | met |
+| gain_grid | -0.6 to 2.9 | -0.385 | – | 2.654 | dB | slow, 2.75 V, 105 C | met |
+| feedthrough_mismatch_slow | at most -30 | -79.71 | – | -31.39 | dB | slow, 2.25 V, -40 C, sample 2 | met |
+| sample_error_mismatch_slow | at most 0.5 | 0.202 | – | 0.29 | LSB | slow, 2.25 V, -40 C, sample 2 | met |
 
 Each corner's cell gives its figure, or the least and greatest figure where the row ran several supplies, temperatures or samples there. A dash marks a corner that the row does not name.
 
 | row | typical | slow | fast | unit | view | run |
 |---|---|---|---|---|---|---|
 | thd | -47.3 | -45.23 | -50.23 | dBc | extracted blocks | signoff run, trimmed bench |
-| thd_mismatch | -48.17 to -46.17 | – | – | dBc | extracted blocks | signoff run, trimmed bench |
-| bandwidth | 28.41 to 32.47 | 24.15 to 26.59 | 33.48 to 39.07 | GHz | extracted blocks | signoff run, track bench |
+| thd_mismatch | -48.18 to -46.13 | – | – | dBc | extracted blocks | signoff run, trimmed bench |
+| bandwidth | 28.43 to 32.48 | 24.16 to 26.6 | 33.49 to 39.09 | GHz | extracted blocks | signoff run, track bench |
 | s11 | -38.72 to -35.17 | -24.7 to -23.61 | -28.04 to -27.02 | dB | extracted blocks | signoff run, track bench |
-| feedthrough | -73.45 | -48.3 | -43.48 | dB | extracted blocks | signoff run, trimmed bench |
-| feedthrough_mismatch | -67.08 to -53.07 | – | – | dB | extracted blocks | signoff run, trimmed bench |
-| feedthrough_untrimmed | -33.9 | -31.3 | -39.8 | dB | extracted blocks | signoff run, trimmed bench |
-| vce | 1.456 to 1.533 | 1.484 to 1.541 | 1.485 to 1.525 | V | extracted blocks | signoff run, stress bench |
+| feedthrough | -58.46 | -50.32 | -45.18 | dB | extracted blocks | signoff run, trimmed bench |
+| feedthrough_mismatch | -66.17 to -53.05 | – | – | dB | extracted blocks | signoff run, trimmed bench |
+| feedthrough_untrimmed | -33.49 | -31.05 | -38.84 | dB | extracted blocks | signoff run, trimmed bench |
+| vce | 1.456 to 1.533 | 1.484 to 1.541 | 1.485 to 1.524 | V | extracted blocks | signoff run, stress bench |
 | veb_reverse | 0.0419 to 0.0906 | 0.0425 to 0.0894 | 0.0414 to 0.0919 | V | extracted blocks | signoff run, stress bench |
 | power | 121.6 | – | – | mW | extracted blocks | signoff run, sim bench |
-| function_typical | 0.1086 | – | – | LSB | extracted blocks | signoff run, sim bench |
-| function | 0.1086 | 0.1892 | 0.1098 | LSB | extracted blocks | signoff run, sim bench |
-| tia_stability | 92.43 to 92.72 | 93.5 to 94.24 | 91.34 to 91.49 | deg | extracted blocks | signoff run, tia_loop bench |
+| function_typical | 0.1099 | – | – | LSB | extracted blocks | signoff run, sim bench |
+| function | 0.1099 | 0.1885 | 0.1094 | LSB | extracted blocks | signoff run, sim bench |
+| tia_stability | 92.42 to 92.71 | 93.49 to 94.23 | 91.33 to 91.48 | deg | extracted blocks | signoff run, tia_loop bench |
 | model_thd | -0.2 | – | – | dB | model against the extracted blocks | signoff run, model bench |
 | noise | 3.987 | 3.844 | 4.102 | nV/rtHz | extracted blocks | signoff run, track bench |
 | sfdr | 47.49 | – | – | dB | model | signoff run, model bench |
-| droop | -11.63 | – | – | mV/ns | extracted blocks | signoff run, model bench |
+| droop | -11.56 | – | – | mV/ns | extracted blocks | signoff run, model bench |
 | lv_max | 1.284 to 1.391 | 1.345 to 1.393 | 1.373 to 1.374 | V | extracted blocks | signoff run, stress bench |
 | thd_grid | – | -48.75 to -45.05 | -50.23 to -44.49 | dBc | extracted blocks | signoff run, trimmed bench |
-| feedthrough_grid | – | -77.23 to -38.15 | -53.23 to -43.48 | dB | extracted blocks | signoff run, trimmed bench |
-| vce_int_min | 0.2394 to 0.3607 | 0.2042 to 0.3289 | 0.2696 to 0.3894 | V | extracted blocks | signoff run, stress bench |
+| feedthrough_grid | – | -60.3 to -38.73 | -61 to -45.18 | dB | extracted blocks | signoff run, trimmed bench |
+| vce_int_min | 0.2394 to 0.3607 | 0.2041 to 0.3289 | 0.2698 to 0.3894 | V | extracted blocks | signoff run, stress bench |
 | ic_emitter_max | 1.111 to 1.366 | 1.092 to 1.259 | 1.126 to 1.48 | mA | extracted blocks | signoff run, stress bench |
-| gain | 1.13 | 0.505 | 2.146 | dB | extracted blocks | signoff run, trimmed bench |
-| gain_grid | – | -0.384 to 0.505 | 2.146 to 2.654 | dB | extracted blocks | signoff run, trimmed bench |
-| feedthrough_mismatch_slow | – | -58.64 to -30.98 | – | dB | extracted blocks | signoff run, trimmed bench |
-| sample_error_mismatch_slow | – | 0.203 to 0.29 | – | LSB | extracted blocks | signoff run, trimmed bench |
+| gain | 1.129 | 0.503 | 2.146 | dB | extracted blocks | signoff run, trimmed bench |
+| gain_grid | – | -0.385 to 0.503 | 2.146 to 2.654 | dB | extracted blocks | signoff run, trimmed bench |
+| feedthrough_mismatch_slow | – | -79.71 to -31.39 | – | dB | extracted blocks | signoff run, trimmed bench |
+| sample_error_mismatch_slow | – | 0.202 to 0.29 | – | LSB | extracted blocks | signoff run, trimmed bench |
 
 ## Gain
 
@@ -164,27 +164,27 @@ The held-sample gain is the gain of the mid-hold samples from the input at the p
 
 | corner | vcc (V) | temperature (C) | mismatch sample | code | gain (dB) |
 |---|---|---|---|---|---|
-| typical | 2.5 | 27 | – | 0011 | 1.130 |
-| typical | 2.5 | 27 | 1 | 0010 | 0.952 |
-| typical | 2.5 | 27 | 2 | 0100 | 1.198 |
-| typical | 2.5 | 27 | 3 | 0011 | 0.995 |
-| typical | 2.5 | 27 | 4 | 1011 | 1.221 |
-| typical | 2.5 | 27 | 5 | 0010 | 0.822 |
-| slow | 2.25 | -40 | – | 0010 | 0.505 |
-| slow | 2.25 | 105 | – | 0010 | -0.231 |
-| slow | 2.75 | -40 | – | 0010 | 0.045 |
-| slow | 2.75 | 105 | – | 0010 | -0.384 |
-| slow | 2.25 | -40 | 1 | 0001 | 0.325 |
-| slow | 2.25 | -40 | 2 | 0100 | 0.595 |
-| slow | 2.25 | -40 | 3 | 0110 | 0.394 |
-| slow | 2.25 | -40 | 4 | 1111 | 0.595 |
-| slow | 2.25 | -40 | 5 | 0001 | 0.081 |
+| typical | 2.5 | 27 | – | 0011 | 1.129 |
+| typical | 2.5 | 27 | 1 | 0010 | 0.951 |
+| typical | 2.5 | 27 | 2 | 0100 | 1.197 |
+| typical | 2.5 | 27 | 3 | 0011 | 0.994 |
+| typical | 2.5 | 27 | 4 | 1011 | 1.220 |
+| typical | 2.5 | 27 | 5 | 0001 | 0.836 |
+| slow | 2.25 | -40 | – | 0010 | 0.503 |
+| slow | 2.25 | 105 | – | 0010 | -0.233 |
+| slow | 2.75 | -40 | – | 0010 | 0.044 |
+| slow | 2.75 | 105 | – | 0010 | -0.385 |
+| slow | 2.25 | -40 | 1 | 0001 | 0.324 |
+| slow | 2.25 | -40 | 2 | 0100 | 0.593 |
+| slow | 2.25 | -40 | 3 | 0110 | 0.392 |
+| slow | 2.25 | -40 | 4 | 1111 | 0.592 |
+| slow | 2.25 | -40 | 5 | 0001 | 0.079 |
 | fast | 2.25 | -40 | – | 0011 | 2.654 |
-| fast | 2.25 | 105 | – | 0011 | 2.218 |
+| fast | 2.25 | 105 | – | 0011 | 2.217 |
 | fast | 2.75 | -40 | – | 0011 | 2.448 |
 | fast | 2.75 | 105 | – | 0011 | 2.146 |
 
-The gain spreads over 3.038 dB, from -0.384 dB (slow, 2.75 V, 105 C) to 2.654 dB (fast, 2.25 V, -40 C).
+The gain spreads over 3.039 dB, from -0.385 dB (slow, 2.75 V, 105 C) to 2.654 dB (fast, 2.25 V, -40 C).
 
 The track bench gives the track-mode gain at 1 GHz at the trimmed code. It is referred to the source voltage ahead of the 2 x 50 ohm source resistors, so the matched input makes it read about 6 dB below a gain referred to the pins (extracted blocks, signoff run, track bench).
 
@@ -211,7 +211,7 @@ The production code found by the trimmed bench at each corner and mismatch sampl
 | typical | 2 | 1 | 0100 |
 | typical | 3 | 1 | 0011 |
 | typical | 4 | 1 | 1011 |
-| typical | 5 | 1 | 0010 |
+| typical | 5 | 1 | 0001 |
 | slow | – | 5 | 0010 |
 | slow | 1 | 1 | 0001 |
 | slow | 2 | 1 | 0100 |
@@ -220,7 +220,7 @@ The production code found by the trimmed bench at each corner and mismatch sampl
 | slow | 5 | 1 | 0001 |
 | fast | – | 5 | 0011 |
 
-A second draw of 5 mismatch samples at the typical corner, of another seed (`make second-draw`, recorded in doc/second_draw.csv, extracted blocks, trimmed bench), trims to 0010, 0010, 0011, 0010, 0100. Over the 10 samples of both draws the code runs from 0010 to 1011.
+A second draw of 5 mismatch samples at the typical corner, of another seed (`make second-draw`, recorded in doc/second_draw.csv, extracted blocks, trimmed bench), trims to 0010, 0010, 0010, 0010, 0100. Over the 10 samples of both draws the code runs from 0001 to 1011.
 
 ## Behavioural model
 
@@ -229,9 +229,9 @@ The model is fitted to the extracted blocks at the typical corner with code 0011
 | parameter | value | unit |
 |---|---|---|
 | gain | 1.165 | V/V |
-| track-mode pole | 34.46 | GHz |
-| hold-mode feedthrough | 1.908e-05 | V/V |
-| hold droop | -11.63 | mV/ns |
+| track-mode pole | 34.48 | GHz |
+| hold-mode feedthrough | -0.0009631 | V/V |
+| hold droop | -11.56 | mV/ns |
 | third-order coefficient | -1.719 | 1/V^2 |
 
 THD is compared on the same stimulus and code. The model bench starts its 64 holds 160 clock periods into the transient, after the input's coupling capacitors have settled, so the transistors' THD here sits below the thd row's figure, whose holds start 8 periods in. SFDR is taken over 1024 coherent model samples holding 209 input cycles, at an input amplitude of 0.1011 V.
@@ -239,8 +239,8 @@ THD is compared on the same stimulus and code. The model bench starts its 64 hol
 | figure | value | unit | view |
 |---|---|---|---|
 | THD, transistors | -47.29 | dBc | extracted blocks |
-| THD, model | -47.49 | dBc | model |
-| THD error | -0.2 | dB | model |
+| THD, model | -47.48 | dBc | model |
+| THD error | -0.1992 | dB | model |
 | SFDR | 47.49 | dB | model |
 
 ## Drawn macro
@@ -267,14 +267,14 @@ The rows below come from one `signoff run` of `signoff/macro.toml`, which ended 
 
 | row | limit | typical | slow | fast | unit | status |
 |---|---|---|---|---|---|---|
-| thd | at most -34 | -47.26 | -45.19 | -50.22 | dBc | met |
-| feedthrough | at most -30 | -55.69 | -56.48 | -44.78 | dB | met |
-| sample_error | at most 0.5 | 0.093 | 0.176 | 0.119 | LSB | met |
-| bandwidth | at least 20 | 30.79 | 26.49 | 33.4 | GHz | met |
-| thd_dropped | at most -34 | – | -45.23 | – | dBc | met |
-| feedthrough_dropped | at most -30 | – | -50.12 | – | dB | met |
-| sample_error_dropped | at most 0.5 | – | 0.182 | – | LSB | met |
-| bandwidth_dropped | at least 20 | – | 26.38 | – | GHz | met |
+| thd | at most -34 | -47.26 | -45.19 | -50.19 | dBc | met |
+| feedthrough | at most -30 | -63.29 | -62.79 | -42.57 | dB | met |
+| sample_error | at most 0.5 | 0.093 | 0.175 | 0.118 | LSB | met |
+| bandwidth | at least 20 | 30.8 | 26.51 | 33.55 | GHz | met |
+| thd_dropped | at most -34 | – | -45.24 | – | dBc | met |
+| feedthrough_dropped | at most -30 | – | -52.64 | – | dB | met |
+| sample_error_dropped | at most 0.5 | – | 0.181 | – | LSB | met |
+| bandwidth_dropped | at least 20 | – | 26.39 | – | GHz | met |
 
 ## Interleaved pair
 
@@ -284,27 +284,27 @@ The rows below come from one `signoff run` of `signoff/aegsampler_pair.toml`, wh
 
 | row | limit | typical | slow | fast | unit | status |
 |---|---|---|---|---|---|---|
-| image | at most -40 | -53.32 | -54.4 | -53.61 | dBc | met |
-| image_mismatch | at most -40 | -46.75 | – | – | dBc | met |
-| image_temperature | at most -40 | -42.45 | – | – | dBc | met |
-| image_untrimmed | printed | -48.29 | -42.5 | -53.61 | dBc | printed |
-| image_mid_scale | at most -40 | -47.97 | – | – | dBc | met |
-| skew | printed | 0.0316 | 0.0269 | 0.0037 | ps | printed |
-| gain_ratio | printed | -0.0201 | 0.0207 | -0.036 | dB | printed |
-| thd | at most -34 | -46.77 | -45.05 | -49.53 | dBc | met |
-| feedthrough_a | at most -30 | -68.81 | -51.64 | -40.59 | dB | met |
-| feedthrough_b | at most -30 | -71.37 | -49.1 | -40.52 | dB | met |
-| bandwidth_a | at least 20 | 25.51 | 21.57 | 30.17 | GHz | met |
-| bandwidth_b | at least 20 | 25.27 | 21.23 | 30.05 | GHz | met |
+| image | at most -40 | -53.3 | -54.38 | -53.61 | dBc | met |
+| image_mismatch | at most -40 | -46.77 | – | – | dBc | met |
+| image_temperature | at most -40 | -42.68 | – | – | dBc | met |
+| image_untrimmed | printed | -48.28 | -42.51 | -53.61 | dBc | printed |
+| image_mid_scale | at most -40 | -47.96 | – | – | dBc | met |
+| skew | printed | 0.0316 | 0.027 | 0.0037 | ps | printed |
+| gain_ratio | printed | -0.0203 | 0.0208 | -0.0361 | dB | printed |
+| thd | at most -34 | -46.77 | -45.05 | -49.52 | dBc | met |
+| feedthrough_a | at most -30 | -64.4 | -49.31 | -41.76 | dB | met |
+| feedthrough_b | at most -30 | -63.16 | -47.31 | -41.67 | dB | met |
+| bandwidth_a | at least 20 | 25.52 | 21.57 | 30.17 | GHz | met |
+| bandwidth_b | at least 20 | 25.27 | 21.24 | 30.05 | GHz | met |
 | s11 | at most -10 | -30.97 | -22.33 | -27.01 | dB | met |
-| sample_error_a | at most 0.5 | 0.131 | 0.1851 | 0.1163 | LSB | met |
-| sample_error_b | at most 0.5 | 0.1241 | 0.1863 | 0.1155 | LSB | met |
+| sample_error_a | at most 0.5 | 0.1314 | 0.1843 | 0.1163 | LSB | met |
+| sample_error_b | at most 0.5 | 0.1245 | 0.1858 | 0.1152 | LSB | met |
 | power | printed | 214.1 | 158.9 | 280.6 | mW | printed |
 | vce | at most 1.6 | 1.571 | 1.582 | 1.559 | V | met |
-| veb_reverse | at most 1.0 | 0.1198 | 0.118 | 0.1208 | V | met |
-| lv_max | at most 1.65 | 1.375 | 1.381 | 1.399 | V | met |
-| vce_int_min | at least 0.2 | 0.2368 | 0.2386 | 0.2314 | V | met |
-| ic_emitter_max | at most 3.5 | 1.36 | 1.255 | 1.475 | mA | met |
+| veb_reverse | at most 1.0 | 0.12 | 0.1182 | 0.121 | V | met |
+| lv_max | at most 1.65 | 1.375 | 1.382 | 1.399 | V | met |
+| vce_int_min | at least 0.2 | 0.2368 | 0.2386 | 0.2312 | V | met |
+| ic_emitter_max | at most 3.5 | 1.36 | 1.256 | 1.475 | mA | met |
 | sfdr | printed | 46.97 | – | – | dB | printed |
 | skew_lsb | printed | 0.09586 | 0.1046 | 0.09415 | ps | printed |
 
@@ -312,18 +312,18 @@ The codes that the pair's trim found in each run, at 27 C and 2.5 V, with the im
 
 | run | trim_a | trim_b | skew | gain_a | gain_b | untrimmed (dBc) | image (dBc) | skew (ps) | gain ratio (dB) | records |
 |---|---|---|---|---|---|---|---|---|---|---|
-| fast | 0010 | 0010 | 10000 | 1000 | 1000 | -53.61 | -53.61 | 0.0037 | -0.036 | 4 |
-| slow | 0010 | 0010 | 10000 | 0111 | 1001 | -42.5 | -54.4 | 0.0269 | 0.0207 | 5 |
-| typical | 0010 | 0010 | 10000 | 0111 | 1000 | -48.29 | -53.32 | 0.0316 | -0.0201 | 4 |
-| typical sample 1 | 0011 | 0110 | 01100 | 0101 | 1011 | -32.09 | -47.38 | -0.0338 | 0.0095 | 4 |
-| typical sample 2 | 0010 | 0011 | 01001 | 0111 | 1001 | -26.02 | -65.21 | 0.04 | 0.0051 | 4 |
-| typical sample 3 | 0010 | 0011 | 10010 | 1001 | 0111 | -37.21 | -63.9 | -0.0041 | 0.0089 | 4 |
-| typical sample 4 | 0011 | 0100 | 10011 | 1000 | 1000 | -32.29 | -52.28 | -0.0281 | 0.0056 | 4 |
-| typical sample 5 | 0111 | 0011 | 11010 | 1010 | 0101 | -23.81 | -46.75 | 0.0305 | -0.0224 | 4 |
-| typical temp -40 sample 1 | 0011 | 0110 | 01100 | 0101 | 1011 | -33.61 | -42.96 | -0.0629 | 0.0666 | 4 |
-| typical temp -40 sample 2 | 0010 | 0011 | 01001 | 0111 | 1001 | -26.97 | -46.29 | -0.0155 | 0.0522 | 4 |
-| typical temp 105 sample 1 | 0011 | 0110 | 01100 | 0101 | 1011 | -30.37 | -47.54 | -0.0099 | -0.056 | 4 |
-| typical temp 105 sample 2 | 0010 | 0011 | 01001 | 0111 | 1001 | -24.3 | -42.45 | 0.1574 | -0.0596 | 4 |
+| fast | 0010 | 0010 | 10000 | 1000 | 1000 | -53.61 | -53.61 | 0.0037 | -0.0361 | 4 |
+| slow | 0010 | 0010 | 10000 | 0111 | 1001 | -42.51 | -54.38 | 0.027 | 0.0208 | 5 |
+| typical | 0010 | 0010 | 10000 | 0111 | 1000 | -48.28 | -53.3 | 0.0316 | -0.0203 | 4 |
+| typical sample 1 | 0011 | 0101 | 01100 | 0101 | 1010 | -32.18 | -48.05 | -0.0291 | 0.0013 | 4 |
+| typical sample 2 | 0010 | 0011 | 01001 | 0111 | 1001 | -26.02 | -63.33 | 0.0395 | 0.0082 | 4 |
+| typical sample 3 | 0010 | 0010 | 10010 | 1001 | 0110 | -37.15 | -63.14 | -0.0123 | -0.012 | 4 |
+| typical sample 4 | 0010 | 0100 | 10011 | 1000 | 1001 | -32.1 | -53.18 | -0.0171 | 0.0228 | 5 |
+| typical sample 5 | 0111 | 0011 | 11010 | 1010 | 0101 | -23.81 | -46.77 | 0.0303 | -0.0222 | 4 |
+| typical temp -40 sample 1 | 0011 | 0101 | 01100 | 0101 | 1010 | -33.65 | -44.01 | -0.0537 | 0.0553 | 4 |
+| typical temp -40 sample 2 | 0010 | 0011 | 01001 | 0111 | 1001 | -26.97 | -46.12 | -0.0154 | 0.055 | 4 |
+| typical temp 105 sample 1 | 0011 | 0101 | 01100 | 0101 | 1010 | -30.55 | -46.71 | -0.0137 | -0.0622 | 4 |
+| typical temp 105 sample 2 | 0010 | 0011 | 01001 | 0111 | 1001 | -24.31 | -42.68 | 0.1556 | -0.056 | 4 |
 
 ![pair samples](plots/pair_samples.png)
 
