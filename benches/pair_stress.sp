@@ -23,8 +23,8 @@ source stress_saves.cmd
 save $stress_nodes
 
 * trapezoidal through the ramp, as in the single macro's stress bench, with a 2 ns largest
-* step, 500 points over the 1 us ramp; with 10 ns, ngspice stalls at typical, -40 C, 2.75 V
-* in the pair bias's cold hold-cascode sink (xqh) as vcc passes 2 V
+* step, at least 500 points over the 1 us ramp; with 10 ns, ngspice stalls at typical,
+* -40 C, 2.75 V in the pair bias's cold hold-cascode sink (xqh) as vcc passes 2 V
 option method=trap
 tran 1n 1.3u 0 2n
 write powerup.raw

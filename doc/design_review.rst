@@ -271,8 +271,8 @@ Found in simulation
        three corners (block_skew_trim). Sample 5 then takes 11010, five codes short of the top. The
        coarser step costs image: the five samples read -46.75 to -65.21 dBc against -50.06 to -68.51,
        and the samples at -40 and 105 C -42.45 against -44.70 dBc at worst (the two signoff runs of
-       ``signoff/aegsampler_pair.toml`` that compared the steps, before sef's b strap Metal2 was
-       shortened; the present run reads -46.77 to -63.33 and -42.68 dBc at 30 uA).
+       ``signoff/aegsampler_pair.toml`` that compared the steps, on an earlier extraction of sef; the
+       signoff run on the present layout reads -46.77 to -63.33 and -42.68 dBc at 30 uA).
      - rows image_mismatch and image_temperature, with the codes printed by each run
    * - S13
      - Ramps faster than 1 us overstress the mirror bank's cascode (Vce) and Cclk switches (lv_max)
